@@ -1,0 +1,100 @@
+Disloc composite diodes, crossing current and bracket
+
+* COMPOSITE DIODES
+* Kit devices at the sizes of disloc_sense and disloc_core, fed with one swept current.
+iref vdd g1s dc 100n
+vsense g1s g1 0
+xmn1 g1 g1 e1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+fcopy vdd g3 vsense 1
+xmn3 g3 g3 r2t r2t sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xr2 r2t e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=374.42
+xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3c vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3d vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3e vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3f vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3g vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* THE PROJECT'S CORE AT CODE 00000, LOCKED
+* The hysteresis switch is held in lockout from the bench, so a static sweep gives the rising
+* threshold. A second core with nothing on its tap reads 1/N from the same resistor corner.
+xcore vdd vss tap g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
+xsense vdd vss g ce1 ce2 cr2t d disloc_sense
+xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock disloc_switch
+xref vdd vss rtap rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
+xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock disloc_switch
+cd d vss 20f
+rt4 t4 vss 1k
+rt3 t3 vss 1k
+rt2 t2 vss 1k
+rt1 t1 vss 1k
+rt0 t0 vss 1k
+rlock lock vdd 1k
+
+* LONE RESISTOR
+iprobe vdd rp dc 1u
+xrp rp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=100
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+.control
+let temps = vector(3)
+let temps[0] = 0
+let temps[1] = 27
+let temps[2] = 85
+let vf = vector(3)
+let bracket = vector(3)
+let res = vector(3)
+let dlni = vector(3)
+let index = 0
+while index < 3
+  let t = temps[index]
+  option temp=$&t
+
+  dc iref 20n 300n 0.5n
+  let diff = v(g1) - v(g3)
+  meas dc ic when diff=0
+  meas dc vfc find v(g1) when diff=0
+  let ihigh = ic*1.2
+  let ilow = ic/1.2
+  meas dc vfhigh find v(g1) at=$&ihigh
+  meas dc vflow find v(g1) at=$&ilow
+  let vf[index] = vfc
+  let ic_na = ic*1e9
+  let vf_v = vfc
+  let dvf_dlni_mv = 1000*(vfhigh - vflow)/(2*ln(1.2))
+  print ic_na vf_v dvf_dlni_mv
+  let dlni[index] = dvf_dlni_mv
+
+  dc vsupply 2.5 3.6 1m
+  meas dc vth when v(d)=1.5
+  let divider = v(rtap)/v(vdd)
+  meas dc ratio find divider when v(d)=1.5
+  meas dc vg find v(g) when v(d)=1.5
+  let bracket[index] = vth*ratio
+  let bracket_v = vth*ratio
+  let vth_static_v = vth
+  print vth_static_v bracket_v
+
+  op
+  let res[index] = v(rp)/1u
+  let res_kohm = res[index]/1000
+  print res_kohm
+  let index = index + 1
+end
+
+* SLOPES AND ROOM
+* The kit gives res_xhigh_po tc1 = -2.47e-3/K, which ngspice drops. Applied by hand it raises
+* the crossing current by 0.247 %/K and V_F's slope by that times dV_F/dln(I).
+let vf_slope_mv_per_k = 1000*(vf[2] - vf[0])/85
+let bracket_slope_mv_per_k = 1000*(bracket[2] - bracket[0])/85
+let bracket_slope_kit_tc_mv_per_k = bracket_slope_mv_per_k + mean(dlni)*2.47e-3
+let res_tc1_per_k = (res[2] - res[0])/(res[1]*85)
+let bracket_room_v = 2.6 - vecmax(bracket)
+print vf_slope_mv_per_k bracket_slope_mv_per_k bracket_slope_kit_tc_mv_per_k res_tc1_per_k bracket_room_v
+.endc
+.end

@@ -1,0 +1,35 @@
+Disloc rising and falling thresholds at code 00000
+
+.include $ROOT/circuits/disloc.spice
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+
+* SUPPLY
+* 10 us at 0 V, then fast to 2.6 V and 2 V/s up to 3.45 V, so the ramp lag stays near 1 mV.
+* A visit to the corner supply and back lies between the two slow ramps.
+* The start at 0 V avoids a false state of R2 that ngspice can find at the first step.
+vsource supply 0 pwl(0 0 10u 0 1m 2.6 426m 3.45 427m {vdd} 428m {vdd} 429m 3.45 854m 2.6)
+rsource supply vdd 10
+vground vss 0 0
+
+* CODE 00000 AND LOAD
+rtrim4 trim4 vss 1k
+rtrim3 trim3 vss 1k
+rtrim2 trim2 vss 1k
+rtrim1 trim1 vss 1k
+rtrim0 trim0 vss 1k
+cload vok vss 1p
+
+.control
+save v(vdd) v(vok)
+tran 100u 854m 0 200u uic
+let above = v(vok) - 0.5*v(vdd)
+meas tran time_rise when above=0 rise=1 td=1m
+meas tran time_fall when above=0 fall=1 td=1m
+meas tran vth_rise find v(vdd) at=time_rise
+meas tran vth_fall find v(vdd) at=time_fall
+let vth_rise_v = vth_rise
+let vth_fall_v = vth_fall
+let hysteresis_v = vth_rise - vth_fall
+print vth_rise_v vth_fall_v hysteresis_v
+.endc
+.end

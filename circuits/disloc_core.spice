@@ -1,0 +1,46 @@
+.subckt disloc_core vdd vss tap g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6
+
+* All resistors are res_xhigh_po at w=1.41 (2 kOhm/sq, 1.354 um effective width), so only
+* ratios set the threshold. One trim step is 48.8 kOhm, 0.61 % of the 8 MOhm divider, so code
+* 01111 still brings a part at 2.75 V up to 3.00 V.
+
+* TOP RESISTOR
+xrh vdd n1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.50   ; 277k, 100 mV hysteresis at a 2.347 V bracket
+xs4 n1 n2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=528.57    ; 16 steps, in while trim4 = 0
+xs3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=264.27    ; 8 steps
+xs2 n3 n4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=132.12    ; 4 steps
+xs1 n4 n5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=66.04     ; 2 steps
+xs0 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.00     ; 1 step
+xrt n6 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=455.10   ; 672.3k, centres the rising threshold at tt
+
+* BOTTOM RESISTOR
+xrb tap vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=4237.08 ; 6.26M, 8 MOhm divider draws 0.45 uA at 3.6 V
+
+* R1 WITH TWIN SEGMENTS
+* Each twin is 1/N^2 = 0.612 of its top segment and is switched the other way, so R1 plus the
+* divider's Thevenin resistance stays at 10.16 MOhm for every code and hysteresis state.
+xth tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=114.72   ; twin of xrh
+xt4 m1 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=323.47    ; twin of xs4
+xt3 m2 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=161.72    ; twin of xs3
+xt2 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=80.84     ; twin of xs2
+xt1 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40.41     ; twin of xs1
+xt0 m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=20.19     ; twin of xs0
+xr1 m6 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=5649.26    ; (R1 + Rth)/R2 = 18.36 nulls the bracket slope with the kit's tc1
+
+* PTAT BRANCH
+xr2 r2t e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=374.42   ; 553k, crossing current 98.7 nA at 27 C
+
+* PNP UNITS
+* W3p40L3p40 throughout because it matches to 0.22 % in saturation current.
+xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3c vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3d vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3e vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3f vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3g vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+.ends disloc_core

@@ -1,0 +1,114 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import procedure, spice
+from .codes import CODES, pattern, pick_code
+from .errors import TrimError
+from .ladder import read_devices, read_ladder
+
+TOP_PORTS = ("vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "vok")
+LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer")
+
+
+def _arguments(argv):
+    parser = argparse.ArgumentParser(prog="disloc-trim", description="Trim of the Disloc rising threshold to 3.000 V.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    bench = commands.add_parser("bench", help="the whole procedure under signoff, from its SIGNOFF_* variables")
+    measure = commands.add_parser("measure", help="the whole procedure on one mismatch sample, with a header of its own")
+    table = commands.add_parser("codes", help="the ladder's ratio for every code, and the pick for a threshold")
+    for command in (bench, measure, table):
+        command.add_argument("--core", default="circuits/disloc_core.spice", help="netlist holding disloc_core")
+    for command in (bench, measure):
+        command.add_argument("--top", default="circuits/disloc.spice", help="netlist holding the top cell disloc")
+
+    measure.add_argument("--seed", type=int, required=True, help="mismatch seed, 1 or more")
+    measure.add_argument("--process", default="tt")
+    measure.add_argument("--res", default="typ", help="typ, high or low")
+    measure.add_argument("--cap", default="typ", help="typ, high or low")
+    measure.add_argument("--vdd", type=float, default=3.6, help="the header's vdd parameter, V")
+    measure.add_argument("--options", default="reltol=1e-4", help="more .option settings")
+    measure.add_argument("--cells", nargs="+", help="netlists of the leaf cells (default circuits/CELL.spice)")
+    measure.add_argument("--dir", help="work folder (default build/disloc_trim/seedN)")
+
+    table.add_argument("--vth", type=float, help="untrimmed rising threshold, V")
+    return parser.parse_args(argv)
+
+
+def _file(path, what):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise TrimError(f"{what} {path} does not exist")
+    return path
+
+
+def _top(path):
+    path = _file(path, "top netlist")
+    ports, devices = read_devices(path, "disloc")
+    if ports != TOP_PORTS:
+        raise TrimError(f"{path}: disloc has the ports {' '.join(ports)}, not {' '.join(TOP_PORTS)}")
+    if not devices:
+        raise TrimError(f"{path}: the subcircuit disloc is empty")
+    return path
+
+
+def _signoff_setup(options):
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise TrimError(f"{name} is not set; the bench subcommand runs under signoff sim, and measure runs on its own")
+        values[name] = Path(os.environ[name]).resolve()
+    if not values["SIGNOFF_DIR"].is_dir():
+        raise TrimError(f"SIGNOFF_DIR {values['SIGNOFF_DIR']} is not a folder")
+    ladder = read_ladder(_file(options.core, "core netlist"))
+    return procedure.Setup(values["SIGNOFF_DIR"], _file(values["SIGNOFF_HEADER"], "SIGNOFF_HEADER"),
+                           _file(values["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST"), _top(options.top), ladder)
+
+
+def _own_setup(options):
+    if options.seed < 1:
+        raise TrimError(f"seed {options.seed} is not 1 or more")
+    ladder = read_ladder(_file(options.core, "core netlist"))
+    top = _top(options.top)
+    sources = [_file(path, "cell netlist") for path in options.cells or [f"circuits/{cell}.spice" for cell in LEAF_CELLS]]
+    folder = Path(options.dir or f"build/disloc_trim/seed{options.seed}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(spice.INIT_LINES) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    header.write_text(spice.kit_header(options.process, options.res, options.cap, options.seed, vdd=options.vdd, options=options.options))
+    cells.write_text("".join(path.read_text() + "\n" for path in sources))
+    return procedure.Setup(folder, header, cells, top, ladder)
+
+
+def _codes(options):
+    ladder = read_ladder(_file(options.core, "core netlist"))
+    ratios = ladder.ratios()
+    print("code  pattern  N         ratio" + ("     vth_v" if options.vth else ""))
+    for code in CODES:
+        row = f"{code:+4d}  {pattern(code)}    {ladder.ratio_n(code):.6f}  {ratios[code]:.6f}"
+        print(row + (f"  {options.vth * ratios[code]:.4f}" if options.vth else ""))
+    if options.vth:
+        code, predicted, reachable = pick_code(options.vth, ratios, procedure.TARGET)
+        print(f"pick {pattern(code)} ({code:+d}), predicted {predicted:.4f} V" + ("" if reachable else ", 3.000 V out of reach"))
+
+
+def main(argv=None):
+    options = _arguments(sys.argv[1:] if argv is None else argv)
+    try:
+        if options.command == "codes":
+            _codes(options)
+            return 0
+        setup = _signoff_setup(options) if options.command == "bench" else _own_setup(options)
+        result = procedure.run(setup)
+    except TrimError as error:
+        print(f"disloc-trim: {error}", file=sys.stderr)
+        return 1
+    print(f"disloc-trim: untrimmed {result.vth_untrimmed:.4f} V, code {pattern(result.code)} ({result.code:+d}) "
+          f"predicted at {result.predicted:.4f} V", file=sys.stderr)
+    for name, value in result.figures():
+        print(f"{name} = {value}")
+    return 0

@@ -1,0 +1,54 @@
+import math
+from pathlib import Path
+
+from .errors import TrimError, WindowMissed
+
+COLUMNS = ("time", "v(vdd)", "v(vok)")
+
+
+def read_waveform(path):
+    """Columns time, v(vdd) and v(vok) of an ngspice wrdata file (single scale, with names)."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"ngspice wrote no waveform {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or tuple(word.lower() for word in lines[0]) != COLUMNS:
+        raise TrimError(f"{path}: expected the columns {' '.join(COLUMNS)} on the first line")
+
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        try:
+            row = tuple(float(word) for word in words)
+        except ValueError:
+            row = ()
+        if len(row) != len(COLUMNS) or not all(map(math.isfinite, row)):
+            raise TrimError(f"{path}:{number}: cannot read '{' '.join(words)}' as {len(COLUMNS)} numbers")
+        if rows and row[0] < rows[-1][0]:
+            raise TrimError(f"{path}:{number}: time runs backwards")
+        rows.append(row)
+    if len(rows) < 2:
+        raise TrimError(f"{path}: fewer than two time points")
+    return tuple(map(list, zip(*rows)))
+
+
+def rising_crossing(time, vdd, vok, after=0.0):
+    """Supply at the first instant after the given time where vok rises through vdd/2.
+
+    vok must be below vdd/2 at the first point at or after that time, else the rising edge
+    came earlier than the window and WindowMissed is raised, as it is when there is none.
+    """
+    if not len(time) == len(vdd) == len(vok):
+        raise TrimError("time, vdd and vok differ in length")
+    points = [index for index, instant in enumerate(time) if instant >= after]
+    if len(points) < 2:
+        raise TrimError(f"the waveform ends before {after:g} s")
+
+    margin = [output - supply / 2 for supply, output in zip(vdd, vok)]
+    first = points[0]
+    if margin[first] >= 0:
+        raise WindowMissed(f"vok was already high at the start of the window ({vdd[first]:.4f} V)", early=True)
+    for index in points[1:]:
+        if margin[index - 1] < 0 <= margin[index]:
+            fraction = margin[index - 1] / (margin[index - 1] - margin[index])
+            return vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1])
+    raise WindowMissed(f"vok never rose through vdd/2 up to {vdd[-1]:.4f} V", early=False)

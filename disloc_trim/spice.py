@@ -1,0 +1,177 @@
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .codes import bits, pattern
+from .crossing import read_waveform
+from .errors import TrimError
+
+SOURCE_OHMS = 10
+DECOUPLING_FARADS = 100e-9
+TRIM_OHMS = 1000
+LOAD_FARADS = 1e-12
+RISE_SECONDS = 1e-3  # 0 V to the start of a window
+RAMP_RATE = 2.0  # V/s inside a window, slow enough for under 1 mV of lag
+MAX_STEP = 100e-6  # s, 0.2 mV of supply at the window's rate
+
+INIT_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|Could not find include file|^Too (few|many) parameters for subcircuit|"
+                    r"unknown subckt|Can't find model", re.M)
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+@dataclasses.dataclass(frozen=True)
+class Measurement:
+    """One supply ramp at one code and temperature. The window is where the supply rises slowly."""
+
+    name: str
+    code: int
+    temp: float
+    start: float
+    stop: float
+
+    @property
+    def window_begins(self):
+        return RISE_SECONDS
+
+    @property
+    def end_time(self):
+        return RISE_SECONDS + (self.stop - self.start) / RAMP_RATE
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def netlist(header, cells, top):
+    """Everything but the control section. It must not change between runs of one sample, so that
+    every ngspice process draws the same mismatch for the same seed."""
+    lines = [
+        "* disloc rising threshold measurement",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{top}"',
+        "",
+        "* SUPPLY",
+        "vsup supply 0 pwl(0 0 1m 2.5 1.001 4.5)",  # each ramp alters it
+        f"rsup supply vdd {SOURCE_OHMS}",
+        f"cdecouple vdd 0 {DECOUPLING_FARADS:g}",  # holds vdd while vok switches, else the edge dips it by mV
+        "",
+        "* TRIM PINS",
+    ]
+    for bit in (4, 3, 2, 1, 0):
+        lines += [
+            f"vlevel{bit} level{bit} 0 dc 0",
+            f"bdrive{bit} drive{bit} 0 v=v(vdd)*v(level{bit})",
+            f"rtrim{bit} drive{bit} trim{bit} {TRIM_OHMS}",
+        ]
+    lines += [
+        "",
+        "* LOAD",
+        f"cvok vok 0 {LOAD_FARADS:g}",
+        "",
+        "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vok disloc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def control(measurements):
+    # Every ramp starts from uic, all nodes at 0 V as they are at a 0 V supply. The operating point
+    # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing.
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save vdd vok"]
+    for one in measurements:
+        ramp = [0, 0, one.window_begins, one.start, one.end_time, one.stop]
+        lines += [
+            "",
+            f"* {one.name.upper()}, CODE {pattern(one.code)} AT {one.temp:g} C",
+            *(f"alter vlevel{bit} dc={level}" for bit, level in zip((4, 3, 2, 1, 0), bits(one.code))),
+            f"option temp={one.temp:g}",
+            f"alter @vsup[pwl] = [ {' '.join(map(_number, ramp))} ]",
+            f"tran {_number(MAX_STEP)} {_number(one.end_time)} 0 {_number(MAX_STEP)} uic",
+            f"wrdata {one.name}.txt v(vdd) v(vok)",
+            "destroy all",
+        ]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def environment(folder):
+    """ngspice's environment. One thread, and under signoff its own start-up file."""
+    changed = dict(os.environ) | {"OMP_NUM_THREADS": "1"}
+    if not changed.get("SPICE_USERINIT_DIR"):
+        (Path(folder) / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
+        changed["SPICE_USERINIT_DIR"] = str(folder)
+    return changed
+
+
+def run(folder, stem, deck_netlist, measurements):
+    """Run one ngspice process over the measurements. Returns {name: (time, vdd, vok)}."""
+    folder = Path(folder)
+    if shutil.which("ngspice") is None:
+        raise TrimError("ngspice is not on PATH")
+    deck, log = folder / f"{stem}.sp", folder / f"{stem}.log"
+    for one in measurements:
+        (folder / f"{one.name}.txt").unlink(missing_ok=True)
+    deck.write_text(deck_netlist + control(measurements))
+
+    with open(log, "wb") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                              stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if found := ERRORS.search(text):
+        line = text[found.start():].split("\n", 1)[0].strip()
+        raise TrimError(f"ngspice failed in {deck}: {line[:200]} (see {log})")
+    if done.returncode != 0:
+        raise TrimError(f"ngspice exited with {done.returncode} on {deck} (see {log})")
+
+    temperatures = [float(value) for value in TEMPERATURE.findall(text)]
+    wanted = [one.temp for one in measurements]
+    if len(temperatures) != len(wanted) or any(abs(got - asked) > 1e-6 for got, asked in zip(temperatures, wanted)):
+        raise TrimError(f"ngspice ran at {temperatures} C where {wanted} C was asked (see {log})")
+    return {one.name: read_waveform(folder / f"{one.name}.txt") for one in measurements}
+
+
+def kit_header(process="tt", res="typ", cap="typ", seed=1, temp=27.0, vdd=3.6, options="reltol=1e-4", pdk_root=None, mismatch=True):
+    """A header like signoff's: the kit's models, seed, temperature and vdd."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise TrimError("PDK_ROOT is not set, so the kit's models cannot be found")
+    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        raise TrimError(f"the kit's model library {library} does not exist")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise TrimError(f"process {process!r} is not one of tt ss ff sf fs")
+    if res not in ("typ", "high", "low") or cap not in ("typ", "high", "low"):
+        raise TrimError(f"res and cap are typ, high or low, not {res!r} and {cap!r}")
+
+    text = "\n".join(_section(library, f"{process}_mm" if mismatch else process))
+    if res != "typ" or cap != "typ":
+        # The kit pairs its passive corners with typical transistors only, so they are swapped in here.
+        res_name, cap_name = res.replace("typ", "nom"), cap.replace("typ", "nom")
+        res_file, cap_file = res.replace("typ", "typical"), cap.replace("typ", "typical")
+        text = text.replace("res_nom", f"res_{res_name}").replace("cap_nom", f"cap_{cap_name}")
+        text = text.replace("res_typical__cap_typical", f"res_{res_file}__cap_{cap_file}")
+    for path in re.findall(r"(?m)^\.include (\S+)", text):
+        if not Path(path).is_file():
+            raise TrimError(f"the kit has no {path} for process {process}, res {res} and cap {cap} (res and cap go both typ, or both high or low)")
+    lines = text.split("\n") + [f".option seed={int(seed)} {options}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def _section(path, name):
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise TrimError(f"{path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line

@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while building the first transistor-level cut, with its cause and the fix. Figures are from `signoff sim signoff/disloc.toml BENCH --corner CORNER --samples 0` on the schematic unless stated.
+
+## ngspice drops the resistor temperature coefficient
+
+- Seen in the `core` bench: a lone res_xhigh_po (w=1.41, l=100) reads 147.76 kOhm at 0, 27 and 85 C, although the kit's card gives tc1 = -2.47e-3/K.
+- Cause: the body resistor of the kit's subcircuit is a behavioural `r=` expression, and ngspice applies no model temperature coefficient to it.
+- Fix: (R1 + Rth)/R2 = 18.36 nulls the bracket slope with the coefficient applied by hand. The `core` bench prints both slopes: -0.188 mV/K as simulated and +0.018 mV/K with the kit's coefficient at tt. The simulated threshold therefore falls by about 0.24 mV/K at vdd, which silicon should not show, and the `trim` bench's drift figures carry that difference.
+
+## False operating point at 0 V supply
+
+- Seen in the `iq` bench: -3.04 mA through the supply, `d` at 4.99 V with vdd at 3.6 V, and the emitter node under R2 at -3.8e8 V in the initial solution.
+- Cause: with every source at 0 V, the operating point solver settled on a solution where R2's voltage coefficient term limits the current, the false operating point that res_xhigh_po is known for.
+- Fix: every transient that starts from a 0 V supply uses `uic`, so all nodes start at 0 V as they do at power-up.
+
+## Trim range short of a part at 2.75 V
+
+- Seen in the trim tests: with the planned 0.58 % step, code 01111 brings a part at 2.75 V only to 2.990 V, so 3.000 V is out of reach at one end of the untrimmed window.
+- Cause: 15 steps of 0.58 % give +8.7 %, and the window edge needs +9.1 %.
+- Fix: the step is 48.8 kOhm, 0.61 % of the 8 MOhm divider (18.3 mV at 3.00 V), which spans -293 mV to +275 mV.
+
+## Extra hysteresis from a hysteretic buffer
+
+- Seen in the `threshold` bench with a buffer whose input stage had about 1 V of hysteresis at `d`: 140 mV of hysteresis against the 100 mV that R_h sets.
+- Cause: the static transfer from vdd to `d` has a gain of only about 27, so `d` moves about 0.8 V over the last 30 mV of supply. Any hysteresis at `d` reaches vdd divided by that gain, and the trip points set the thresholds.
+- Fix: the input stage keeps only a weak feedback, and the snap comes from the hysteresis segment. Hysteresis is now 110 mV at tt.
+
+## Ringing of the buffer at the release
+
+- Seen in the `threshold` bench at ff_hot and in `cycle` at every corner: several output edges within a few microseconds of each threshold.
+- Cause: two loops. The edge of `y` coupled back through the second stage's gate capacitance into the slow node x1. When the hysteresis switch closed, the tap step reached I3 at once through MN3, while I2 waited on the 3 pF mirror node, so `d` dipped by about 17 mV and undid the trip.
+- Fix: the second stage is a Schmitt trigger, x1 carries 50 fF, and a feed pair gated by `y` bypasses the input limiter once released. It acts only through the `d`-gated NMOS, so it cannot hold a release while `d` is low.
+
+## Step response slowed by the buffer's input capacitance
+
+- Seen in the `step` bench: 50 to 68 us with a long NMOS stack (two 0.42/20 devices) on `d`.
+- Cause: 17 um2 of gate on `d`, about 50 fF, against the 30 fF that the response budget allows.
+- Fix: only a 1/1 PMOS and a 0.42/2 NMOS sit on `d`, and a long limiter gated from vdd takes over the crossing current. Response is now 29 to 31 us at tt.
+
+## Output released at low supply on the 1 ms ramp
+
+- Seen in the `powerup` bench: `vok` reaches 1.48 V at tt and 1.75 V at ss_cold while vdd passes 1.2 to 1.45 V. ff_hot holds below 0.1 uV.
+- Cause: on a fast ramp the 3 pF mirror node follows vdd by coupling, and when the mirror stacks turn off their channel charge lifts `d` above vdd. The sense currents are picoamps at that supply, too small to pull `d` back down before about 1.5 V. The buffer reads the lifted `d` as a release. A static sweep at the same supply keeps `d` low, so the fault is dynamic.
+- Attempts so far, none of which met the row:
+  1. A latch hold set by a delayed NMOS stack with two coupling capacitors. It passed the 1 ms ramp, released at 2.79 V at ss_cold, and powered up released on 10 ms and 100 ms ramps at ff_hot.
+  2. A supply detector from a diode divider (eight PMOS over four NMOS) reading an NMOS with a PMOS diode-stack load. The load was too weak at low supply, so it released at 0.9 V.
+  3. The same divider reading a long-PMOS inverter, and an input stage lifted by a diode with a keeper. The divider gave 0.55 vdd instead of 0.4, so it still released near 0.9 V, and the keeper either held lockout for good or lost to the input near 1.4 V.
+- The row stays pending. A hold that is right on every ramp seems to need a nanoamp reference current, which the buffer cannot build from its own ports.
