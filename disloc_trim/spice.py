@@ -83,11 +83,10 @@ def netlist(header, cells, top):
 
 def control(measurements):
     # Every ramp starts from uic, all nodes at 0 V as they are at a 0 V supply. The operating point
-    # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing,
-    # so the supply also stays at 0 V for the first 10 us.
+    # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing.
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save vdd vok"]
     for one in measurements:
-        ramp = [0, 0, 10e-6, 0, one.window_begins, one.start, one.end_time, one.stop]
+        ramp = [0, 0, one.window_begins, one.start, one.end_time, one.stop]
         lines += [
             "",
             f"* {one.name.upper()}, CODE {pattern(one.code)} AT {one.temp:g} C",

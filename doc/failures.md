@@ -31,6 +31,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 - Seen in the `threshold` bench at ff_hot and in `cycle` at every corner: several output edges within a few microseconds of each threshold.
 - Cause: two loops. The edge of `y` coupled back through the second stage's gate capacitance into the slow node x1. When the hysteresis switch closed, the tap step reached I3 at once through MN3, while I2 waited on the 3 pF mirror node, so `d` dipped by about 17 mV and undid the trip.
 - Fix: the second stage is a Schmitt trigger, x1 carries 50 fF, and a feed pair gated by `y` bypasses the input limiter once released. It acts only through the `d`-gated NMOS, so it cannot hold a release while `d` is low.
+- Still open: one mismatch sample of 16 at ff_hot (sample 6) bounces once, for about 1 us, when the tap dips 0.17 V at the switch edge. The threshold bench then reads no hysteresis, so the hysteresis row stays pending.
 
 ## Step response slowed by the buffer's input capacitance
 
