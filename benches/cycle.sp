@@ -9,13 +9,7 @@ vsource supply 0 pwl(0 0 10u 0 20m {vdd} 25m {vdd} 45m 0)
 rsource supply vdd 10
 vground vss 0 0
 
-* CODE 00000 AND LOAD
-rtrim4 trim4 vss 1k
-rtrim3 trim3 vss 1k
-rtrim2 trim2 vss 1k
-rtrim1 trim1 vss 1k
-rtrim0 trim0 vss 1k
-cload vok vss 1p
+.include $ROOT/benches/code00000.sp
 
 .control
 save v(vdd) v(vok)

@@ -5,12 +5,7 @@ Disloc quiescent current at 3.6 V
 * MACRO AT CODE 00000
 xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
 vmeter supply vdd 0
-rtrim4 trim4 vss 1k
-rtrim3 trim3 vss 1k
-rtrim2 trim2 vss 1k
-rtrim1 trim1 vss 1k
-rtrim0 trim0 vss 1k
-cload vok vss 1p
+.include $ROOT/benches/code00000.sp
 
 * SECOND MACRO WITH OPEN TRIM PINS
 xopen vddopen vss open4 open3 open2 open1 open0 vokopen disloc

@@ -1,6 +1,6 @@
 # Disloc
 
-Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 110 mV lower. The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.87 uA at 3.6 V.
+Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 110 mV lower (tt, schematic, in the `signoff run` of the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.87 uA at 3.6 V (the same run, tt, schematic).
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powe
 | --- | --- | --- |
 | vdd | supply | the cell, 0 to 4.4 V |
 | vss | ground | substrate and ground |
-| trim4..trim0 | input | static code in two's complement at vdd or vss levels. 00000 (also open pins) is untrimmed. One step is 0.61 % of the threshold, 18.3 mV at 3.00 V, from -16 to +15 steps. |
+| trim4..trim0 | input | static code in two's complement at vdd or vss levels. 00000 (also open pins) is untrimmed. One step is 0.61 % of the threshold by the ladder's resistor values, 18.3 mV at 3.00 V, from -16 to +15 steps. |
 | vok | output | high above the threshold, low in lockout. Load 1 pF. |
 
 ## Results
@@ -49,7 +49,7 @@ Every figure below comes from `signoff run signoff/disloc.toml` (configuration d
 | model_agreement (mV) | at most 10 | not built | not built | not built | pending |
 | vth_drift after trim, stretch (mV) | at most 15 | 6.8 to 23.9 | 10.0 to 27.2 | 3.3 to 20.5 | missed (stretch) |
 
-Open rows and parts not built yet are listed, with their reasons, in signoff/pending. The drift figures carry the simulator's missing resistor temperature coefficient, about 0.24 mV/K at vdd, which silicon should not show (doc/failures.md).
+Open rows and parts not built yet are listed, with their reasons, in signoff/pending. The drift figures carry the simulator's missing resistor temperature coefficient, about 0.24 mV/K at vdd from the `core` bench (`signoff sim signoff/disloc.toml core --corner tt --samples 0`, schematic), which silicon should not show (doc/failures.md).
 
 ## Commands
 
