@@ -21,10 +21,10 @@ xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * THE PROJECT'S CORE AT CODE 00000, LOCKED
 * The hysteresis switch is held in lockout from the bench, so a static sweep gives the rising
 * threshold. A second core with nothing on its tap reads 1/N from the same resistor corner.
-xcore vdd vss tap g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
+xcore vdd vss tap lo g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
 xsense vdd vss g ce1 ce2 cr2t d disloc_sense
 xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock disloc_switch
-xref vdd vss rtap rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
+xref vdd vss rtap rlo rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
 xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock disloc_switch
 cd d vss 20f
 rt4 t4 vss 1k

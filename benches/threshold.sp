@@ -16,9 +16,13 @@ vground vss 0 0
 .control
 save v(vdd) v(vok)
 tran 100u 854m 0 200u uic
+
+* The falling crossing is read only after the top of the triangle, so a bounce at the release
+* can never stand for it. A corner supply below 3.45 V makes its own dip between the ramps,
+* which the second ramp starts from.
 let above = v(vok) - 0.5*v(vdd)
 meas tran time_rise when above=0 rise=1 td=1m
-meas tran time_fall when above=0 fall=1 td=1m
+meas tran time_fall when above=0 fall=last td=429m
 meas tran vth_rise find v(vdd) at=time_rise
 meas tran vth_fall find v(vdd) at=time_fall
 let vth_rise_v = vth_rise

@@ -1,4 +1,4 @@
-.subckt disloc_core vdd vss tap g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6
+.subckt disloc_core vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6
 
 * All resistors are res_xhigh_po at w=1.41 (2 kOhm/sq, 1.354 um effective width), so only
 * ratios set the threshold. One trim step is 48.8 kOhm, 0.61 % of the 8 MOhm divider, so code
@@ -14,7 +14,9 @@ xs0 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.00     ; 1 step
 xrt n6 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=455.10   ; 672.3k, centres the rising threshold at tt
 
 * BOTTOM RESISTOR
-xrb tap vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=4237.08 ; 6.26M, 8 MOhm divider draws 0.45 uA at 3.6 V
+* 6.26M in all, so the 8 MOhm divider draws 0.45 uA at 3.6 V. The low-supply hold reads lo.
+xrb tap lo vss sky130_fd_pr__res_xhigh_po w=1.41 l=1803.31
+xrl lo vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=2433.74  ; lo at 0.45 of vdd
 
 * R1 WITH TWIN SEGMENTS
 * Each twin is 1/N^2 = 0.612 of its top segment and is switched the other way, so R1 plus the
