@@ -23,9 +23,9 @@ xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * threshold. A second core with nothing on its tap reads 1/N from the same resistor corner.
 xcore vdd vss tap lo g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
 xsense vdd vss g ce1 ce2 cr2t d disloc_sense
-xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock disloc_switch
+xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock hold disloc_switch
 xref vdd vss rtap rlo rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
-xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock disloc_switch
+xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock hold disloc_switch
 cd d vss 20f
 rt4 t4 vss 1k
 rt3 t3 vss 1k
@@ -33,6 +33,7 @@ rt2 t2 vss 1k
 rt1 t1 vss 1k
 rt0 t0 vss 1k
 rlock lock vdd 1k
+rhold hold vss 1k
 
 * LONE RESISTOR
 iprobe vdd rp dc 1u
@@ -48,37 +49,81 @@ let temps[1] = 27
 let temps[2] = 85
 let vf = vector(3)
 let bracket = vector(3)
+let bracket_kit = vector(3)
+let bracket_combined = vector(3)
 let res = vector(3)
-let dlni = vector(3)
+let vf_kit = vector(3)
+let vf_combined = vector(3)
+let failures = vector(2)
 let index = 0
 while index < 3
   let t = temps[index]
   option temp=$&t
+  let failures[1] = 0
 
+  * COMPOSITE DIODE AT THE CROSSING
   dc iref 20n 300n 0.5n
   let diff = v(g1) - v(g3)
+  let ic = -1
+  let vfc = -1
   meas dc ic when diff=0
   meas dc vfc find v(g1) when diff=0
+  if ic < 0 | vfc < 0
+    echo "error: no crossing of the composite diodes at $&t C"
+    let failures[0] = failures[0] + 1
+    let failures[1] = 1
+    let ic = 100e-9
+  end
+
+  * KIT COEFFICIENT BY HAND
+  * ngspice holds res_xhigh_po at its 27 C value, so every resistor, R2 with the rest, would
+  * be 1 + tc1 (T - 27) times larger on silicon. Ratios stay, and only the crossing current
+  * moves, so V_F is read again at the current scaled back by that factor.
+  let ikit = ic/(1 - 1.47e-3*(t - 27))
+  let icombined = ic/(1 - 2.47e-3*(t - 27))
   let ihigh = ic*1.2
   let ilow = ic/1.2
+  let vfkit = -1
+  let vfcombined = -1
+  let vfhigh = -1
+  let vflow = -1
+  meas dc vfkit find v(g1) at=$&ikit
+  meas dc vfcombined find v(g1) at=$&icombined
   meas dc vfhigh find v(g1) at=$&ihigh
   meas dc vflow find v(g1) at=$&ilow
   let vf[index] = vfc
-  let ic_na = ic*1e9
-  let vf_v = vfc
-  let dvf_dlni_mv = 1000*(vfhigh - vflow)/(2*ln(1.2))
-  print ic_na vf_v dvf_dlni_mv
-  let dlni[index] = dvf_dlni_mv
+  let vf_kit[index] = vfkit
+  let vf_combined[index] = vfcombined
+  if vfkit < 0 | vfcombined < 0 | vfhigh < 0 | vflow < 0
+    echo "error: composite diode current out of the sweep at $&t C"
+    let failures[0] = failures[0] + 1
+    let failures[1] = 1
+  end
+  if failures[1] = 0
+    let ic_na = ic*1e9
+    let vf_v = vfc
+    let dvf_dlni_mv = 1000*(vfhigh - vflow)/(2*ln(1.2))
+    print ic_na vf_v dvf_dlni_mv
+  end
 
+  * STATIC THRESHOLD AND BRACKET
   dc vsupply 2.5 3.6 1m
+  let vth = -1
+  let ratio = -1
   meas dc vth when v(d)=1.5
   let divider = v(rtap)/v(vdd)
   meas dc ratio find divider when v(d)=1.5
-  meas dc vg find v(g) when v(d)=1.5
   let bracket[index] = vth*ratio
-  let bracket_v = vth*ratio
-  let vth_static_v = vth
-  print vth_static_v bracket_v
+  let bracket_kit[index] = vth*ratio + vf_kit[index] - vf[index]
+  let bracket_combined[index] = vth*ratio + vf_combined[index] - vf[index]
+  if vth < 0 | ratio < 0
+    echo "error: d never crosses 1.5 V from 2.5 to 3.6 V at $&t C"
+    let failures[0] = failures[0] + 1
+  else
+    let bracket_v = vth*ratio
+    let vth_static_v = vth
+    print vth_static_v bracket_v
+  end
 
   op
   let res[index] = v(rp)/1u
@@ -87,14 +132,22 @@ while index < 3
   let index = index + 1
 end
 
-* SLOPES AND ROOM
-* The kit gives res_xhigh_po tc1 = -2.47e-3/K, which ngspice drops. Applied by hand it raises
-* the crossing current by 0.247 %/K and V_F's slope by that times dV_F/dln(I).
-let vf_slope_mv_per_k = 1000*(vf[2] - vf[0])/85
-let bracket_slope_mv_per_k = 1000*(bracket[2] - bracket[0])/85
-let bracket_slope_kit_tc_mv_per_k = bracket_slope_mv_per_k + mean(dlni)*2.47e-3
-let res_tc1_per_k = (res[2] - res[0])/(res[1]*85)
-let bracket_room_v = 2.6 - vecmax(bracket)
-print vf_slope_mv_per_k bracket_slope_mv_per_k bracket_slope_kit_tc_mv_per_k res_tc1_per_k bracket_room_v
+* SLOPES, SHARE AND ROOM
+* bracket_slope_mv_per_k carries the per-device card's tc1 of -1.47e-3/K, which R1 nulls.
+* The combined card's -2.47e-3/K and the simulator's own (none) are printed beside it.
+let failed = failures[0]
+if failed > 0
+  echo "error: $&failed measurements failed, no figures printed"
+else
+  let vf_slope_mv_per_k = 1000*(vf[2] - vf[0])/85
+  let bracket_slope_mv_per_k = 1000*(bracket_kit[2] - bracket_kit[0])/85
+  let bracket_slope_combined_tc_mv_per_k = 1000*(bracket_combined[2] - bracket_combined[0])/85
+  let bracket_slope_simulated_mv_per_k = 1000*(bracket[2] - bracket[0])/85
+  let ptat_share = (bracket[1] - vf[1])/bracket[1]
+  let res_tc1_per_k = (res[2] - res[0])/(res[1]*85)
+  let bracket_room_v = 2.6 - vecmax(bracket)
+  print vf_slope_mv_per_k bracket_slope_mv_per_k bracket_slope_combined_tc_mv_per_k bracket_slope_simulated_mv_per_k
+  print ptat_share res_tc1_per_k bracket_room_v
+end
 .endc
 .end

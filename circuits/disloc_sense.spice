@@ -8,6 +8,17 @@ xmn1 g g e1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps
 xmn2 mirror g e2 e2 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6   ; replica of the supply branch
 xmn3 d g r2t r2t sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; PTAT branch, pulls d down
 
+* WELL JUNCTIONS
+* Each p-well is the 40 x 20.58 um diffusion grown by 0.34 um (difftap.9), 40.68 x 21.26 um. The
+* deep n-well runs 1.03 um past it under the n-well ring (nwell.6), 42.74 x 23.32 um = 996.70 um2,
+* and the ring ends 0.4 um further out (nwell.5), 2 (43.54 + 24.12) = 135.32 um of sidewall.
+* The p-well to deep n-well diode (pw2dn, 864.86 um2 and 123.88 um, about 0.21 pF at 3 V) is left
+* out. The kit's combined card gives it a series resistance of 9e-10 ohm um2, about 1e-12 ohm here,
+* and ngspice then finds false operating points and aborts transients at every emitter it sits on.
+xds1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
+xds2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
+xds3 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
+
 * MIRROR
 * Five w=5 l=20 in series act as one 5/100 device, 500 um2 in strong inversion
 * (0.4 V overdrive at 0.1 uA), for 0.3 % current mismatch.

@@ -86,10 +86,10 @@ def _own_setup(options):
 
 def _codes(options):
     ladder = read_ladder(_file(options.core, "core netlist"))
-    ratios = ladder.ratios()
-    print("code  pattern  N         ratio" + ("     vth_v" if options.vth else ""))
+    ratios = ladder.ratios(procedure.PTAT_SHARE)
+    print("code  pattern  N         R1+R_th_mohm  ratio" + ("     vth_v" if options.vth else ""))
     for code in CODES:
-        row = f"{code:+4d}  {pattern(code)}    {ladder.ratio_n(code):.6f}  {ratios[code]:.6f}"
+        row = f"{code:+4d}  {pattern(code)}    {ladder.ratio_n(code):.6f}  {ladder.supply_branch(code) / 1e6:.6f}      {ratios[code]:.6f}"
         print(row + (f"  {options.vth * ratios[code]:.4f}" if options.vth else ""))
     if options.vth:
         code, predicted, reachable = pick_code(options.vth, ratios, procedure.TARGET)

@@ -20,7 +20,7 @@ def pattern(code):
 
 
 def pick_code(vth_untrimmed, ratios, target):
-    """Return (code, predicted threshold, reachable). ratios maps each code to N(code)/N(00000)."""
+    """Return (code, predicted threshold, reachable). ratios maps each code to its predicted threshold over that of 00000."""
     if vth_untrimmed <= 0:
         raise ValueError(f"untrimmed threshold {vth_untrimmed} V is not positive")
     predicted = {code: vth_untrimmed * ratio for code, ratio in ratios.items()}

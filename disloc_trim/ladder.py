@@ -9,17 +9,31 @@ CELL = "disloc_core"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIN_WIDTH = 0.69  # um, the narrowest width the model's plain equations cover
 
-# Divider segments from vdd down, with the trim bit and the level that puts each one in the divider.
-SEGMENTS = (
-    ("vdd", "n1", None),
+# Series segments between ports, each with the state that puts it in its branch: None for always,
+# "lockout" or "released" for the hysteresis pair, or (trim bit, level) for the trim pairs.
+TOP = (
+    ("vdd", "n1", "lockout"),
     ("n1", "n2", (4, 0)),
     ("n2", "n3", (3, 1)),
     ("n3", "n4", (2, 1)),
     ("n4", "n5", (1, 1)),
     ("n5", "n6", (0, 1)),
     ("n6", "tap", None),
-    ("tap", "vss", None),
 )
+BOTTOM = (
+    ("tap", "lo", None),
+    ("lo", "vss", None),
+)
+SUPPLY_BRANCH = (  # R1 and the twins, each switched the other way from its top segment
+    ("tap", "m1", "released"),
+    ("m1", "m2", (4, 1)),
+    ("m2", "m3", (3, 0)),
+    ("m3", "m4", (2, 0)),
+    ("m4", "m5", (1, 0)),
+    ("m5", "m6", (0, 0)),
+    ("m6", "g", None),
+)
+SEGMENTS = TOP + BOTTOM + SUPPLY_BRANCH
 
 PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -46,25 +60,53 @@ class Device:
     where: str
 
 
+def _switched_in(state, code, released):
+    if state is None:
+        return True
+    if state in ("lockout", "released"):
+        return released == (state == "released")
+    bit, level = state
+    return bits(code)[4 - bit] == level
+
+
 @dataclasses.dataclass(frozen=True)
 class Ladder:
-    """Series resistance of each divider segment, keyed by its pair of port nodes."""
+    """Series resistance of each segment of the divider and the supply branch, keyed by its pair of
+    port nodes. Lockout is the state in which the rising threshold is measured."""
 
     segments: dict
 
-    def ratio_n(self, code):
-        level = dict(zip((4, 3, 2, 1, 0), bits(code)))
-        top = 0.0
-        for upper, lower, switched in SEGMENTS[:-1]:
-            if switched is None or level[switched[0]] == switched[1]:
-                top += self.segments[upper, lower]
-        bottom = self.segments["tap", "vss"]
-        return (top + bottom) / bottom
+    def _sum(self, chain, code, released):
+        return sum(self.segments[upper, lower] for upper, lower, state in chain if _switched_in(state, code, released))
 
-    def ratios(self):
-        """N(code)/N(00000) for every code."""
-        untrimmed = self.ratio_n(UNTRIMMED)
-        return {code: self.ratio_n(code) / untrimmed for code in CODES}
+    def top(self, code, released=False):
+        return self._sum(TOP, code, released)
+
+    def bottom(self):
+        return self._sum(BOTTOM, UNTRIMMED, False)
+
+    def ratio_n(self, code, released=False):
+        return (self.top(code, released) + self.bottom()) / self.bottom()
+
+    def thevenin(self, code, released=False):
+        top, bottom = self.top(code, released), self.bottom()
+        return top * bottom / (top + bottom)
+
+    def supply_branch(self, code, released=False):
+        """R1 + R_th: R1 with the twins that are in, and the divider's Thevenin resistance."""
+        return self._sum(SUPPLY_BRANCH, code, released) + self.thevenin(code, released)
+
+    def ratios(self, ptat_share):
+        """Rising threshold of every code over that of 00000.
+
+        The threshold is N (V_F + I_c (R1 + R_th)), and ptat_share is the part of the bracket that
+        scales with R1 + R_th at code 00000. V_F and I_c do not depend on the code.
+        """
+        if not 0 <= ptat_share < 1:
+            raise TrimError(f"PTAT share {ptat_share} lies outside 0 to 1")
+        n_untrimmed, branch_untrimmed = self.ratio_n(UNTRIMMED), self.supply_branch(UNTRIMMED)
+        return {code: self.ratio_n(code) / n_untrimmed * (1 - ptat_share + ptat_share * self.supply_branch(code) / branch_untrimmed)
+                for code in CODES}
 
 
 def _logical_lines(text):
@@ -175,7 +217,7 @@ def _chain(start, end, ports, edges, terminals):
 
 
 def read_ladder(path):
-    """The divider segments of disloc_core, each summed over its series devices."""
+    """The divider and supply-branch segments of disloc_core, each summed over its series devices."""
     ports, devices = read_devices(path)
     wanted = {node for segment in SEGMENTS for node in segment[:2]}
     if missing := sorted(wanted - set(ports)):

@@ -7,6 +7,10 @@ from .crossing import rising_crossing
 from .errors import TrimError, WindowMissed
 
 TARGET = 3.000  # V
+
+# Share of the bracket that scales with (R1 + R_th)/R2 at code 00000, 27 C: ptat_share of
+# `signoff sim signoff/disloc.toml core --corner tt --samples 0` on the schematic (0.42987).
+PTAT_SHARE = 0.430
 TRIM_TEMP = 27.0
 TEMPERATURES = (0.0, 27.0, 85.0)
 LISTED_CODES = (("m16", -16), ("p15", 15))
@@ -83,7 +87,7 @@ def thresholds(setup, stem, requests):
 
 def run(setup, target=TARGET, warn=None):
     warn = warn or (lambda text: print(f"disloc-trim: {text}", file=sys.stderr))
-    ratios = setup.ladder.ratios()
+    ratios = setup.ladder.ratios(PTAT_SHARE)
 
     # UNTRIMMED THRESHOLD
     vth_untrimmed = thresholds(setup, "trim_untrimmed", [("untrimmed_27c", UNTRIMMED, TRIM_TEMP, FIRST_WINDOW)])["untrimmed_27c"]

@@ -8,6 +8,7 @@ import pytest
 
 from disloc_trim.codes import CODES
 from disloc_trim.ladder import read_ladder
+from disloc_trim.procedure import PTAT_SHARE
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/trim"
@@ -62,7 +63,7 @@ def test_bench_prints_the_figures(signoff, vth0, tempco, jump):
     found = figures(done.stdout)
     assert [name for name, _ in found] == FIGURES
 
-    ratios = read_ladder(SMALL).ratios()
+    ratios = read_ladder(SMALL).ratios(PTAT_SHARE)
     code = min(CODES, key=lambda one: abs(vth0 * ratios[one] - 3.0))
     trimmed = [fake_threshold(vth0, code, temp, tempco=tempco, jump=jump) for temp in (0, 27, 85)]
     low = [fake_threshold(vth0, -16, temp, tempco=tempco, jump=jump) for temp in (0, 27, 85)]
@@ -144,7 +145,7 @@ def test_codes_table_and_pick():
     done = trim("codes", "--core", SMALL, "--vth", "2.75")
     assert done.returncode == 0
     assert len(done.stdout.splitlines()) == 34
-    assert done.stdout.splitlines()[-1] == "pick 01110 (+14), predicted 3.0004 V"
+    assert done.stdout.splitlines()[-1] == "pick 01110 (+14), predicted 2.9999 V"
 
 
 def test_codes_with_garbled_netlist(tmp_path):

@@ -4,6 +4,7 @@ import pytest
 
 from disloc_trim.errors import TrimError
 from disloc_trim.ladder import read_ladder, resistance
+from disloc_trim.procedure import PTAT_SHARE
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests/cases/trim/ladder_small.spice"
@@ -35,7 +36,15 @@ def test_small_ladder_segments():
         ("n4", "n5"): kit_ohms(1.41, 40),
         ("n5", "n6"): kit_ohms(1.41, 40, 2),
         ("n6", "tap"): 2 * kit_ohms(1.41, 882),
-        ("tap", "vss"): 2 * kit_ohms(1.41, 466),
+        ("tap", "lo"): kit_ohms(1.41, 400),
+        ("lo", "vss"): kit_ohms(1.41, 532),
+        ("tap", "m1"): kit_ohms(1.41, 5.5),
+        ("m1", "m2"): kit_ohms(1.41, 29),
+        ("m2", "m3"): kit_ohms(1.41, 14.5),
+        ("m3", "m4"): kit_ohms(1.41, 7.3),
+        ("m4", "m5"): kit_ohms(1.41, 3.7),
+        ("m5", "m6"): kit_ohms(1.41, 1.9),
+        ("m6", "g"): kit_ohms(1.41, 5000),
     }
     assert ladder.segments.keys() == expected.keys()
     for segment, ohms in expected.items():
@@ -45,14 +54,32 @@ def test_small_ladder_segments():
 def test_ratio_n_follows_the_code_table():
     ladder = read_ladder(SMALL)
     segment = ladder.segments
-    fixed = segment["vdd", "n1"] + segment["n6", "tap"] + segment["tap", "vss"]
-    bottom = segment["tap", "vss"]
+    bottom = segment["tap", "lo"] + segment["lo", "vss"]
+    fixed = segment["vdd", "n1"] + segment["n6", "tap"] + bottom
+    assert ladder.bottom() == pytest.approx(bottom)
     assert ladder.ratio_n(0) == pytest.approx((fixed + segment["n1", "n2"]) / bottom)
     assert ladder.ratio_n(-16) == pytest.approx(fixed / bottom)
     steps = segment["n2", "n3"] + segment["n3", "n4"] + segment["n4", "n5"] + segment["n5", "n6"]
     assert ladder.ratio_n(15) == pytest.approx((fixed + segment["n1", "n2"] + steps) / bottom)
     assert ladder.ratio_n(-1) == pytest.approx((fixed + steps) / bottom)
-    assert ladder.ratios()[0] == 1.0
+    assert ladder.ratio_n(0, released=True) == pytest.approx((fixed - segment["vdd", "n1"] + segment["n1", "n2"]) / bottom)
+
+
+@pytest.mark.parametrize("code, released, twins", [
+    (0, False, [("m2", "m3"), ("m3", "m4"), ("m4", "m5"), ("m5", "m6")]),
+    (0, True, [("tap", "m1"), ("m2", "m3"), ("m3", "m4"), ("m4", "m5"), ("m5", "m6")]),
+    (-16, False, [("m1", "m2"), ("m2", "m3"), ("m3", "m4"), ("m4", "m5"), ("m5", "m6")]),
+    (15, False, []),
+    (5, False, [("m2", "m3"), ("m4", "m5")]),
+    (-6, True, [("tap", "m1"), ("m1", "m2"), ("m3", "m4"), ("m5", "m6")]),
+], ids=["00000", "00000 released", "10000", "01111", "00101", "11010 released"])
+def test_supply_branch_follows_the_code_table(code, released, twins):
+    ladder = read_ladder(SMALL)
+    segment = ladder.segments
+    top = ladder.top(code, released)
+    bottom = segment["tap", "lo"] + segment["lo", "vss"]
+    expected = segment["m6", "g"] + sum(segment[twin] for twin in twins) + top * bottom / (top + bottom)
+    assert ladder.supply_branch(code, released) == pytest.approx(expected, rel=1e-12)
 
 
 BROKEN = [
@@ -64,11 +91,16 @@ BROKEN = [
     ("no length", "xr1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40", "xr1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41", "has no l="),
     ("parallel", "xr8 n2 n3", "xr8b n2 n3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160\nxr8 n2 n3", "2 parallel branches join n2 and n3"),
     ("junction", "* FIXED PART", "xcap s16 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n* FIXED PART", "node s16 meets 3 device terminals"),
-    ("narrow", "xrb1 tap b1 vss sky130_fd_pr__res_xhigh_po w=1.41", "xrb1 tap b1 vss sky130_fd_pr__res_xhigh_po w=0.5", "below 0.69 um"),
+    ("narrow", "xrb1 tap lo vss sky130_fd_pr__res_xhigh_po w=1.41", "xrb1 tap lo vss sky130_fd_pr__res_xhigh_po w=0.5", "below 0.69 um"),
     ("mult alone", "l=40 m=2 mult=2", "l=40 mult=2", "mult=2 but m=1"),
     ("no port", "+ m1 m2 m3 m4 m5 m6", "+ m1 m2 m3 m4 m5 m6 n7", None),
     ("missing port", "r2t n1 n2", "r2t n2", "has no port n1"),
     ("no end", ".ends disloc_core\n", "", "not closed by .ends"),
+    ("no lo port", "tap lo g e1", "tap g e1", "has no port lo"),
+    ("bottom not split", "xrb2 lo vss vss", "xrb2 b1 vss vss", "from lo to vss is missing"),
+    ("missing twin", "xm3 m2 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=14.5\n", "", "from m2 to m3 is missing"),
+    ("missing r1", "xm6b m6 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=5000\n", "", "from m6 to g is missing"),
+    ("garbled twin", "xm4 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.3", "xm4 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.3O", r"core.spice:32: l=7.3o is not a plain number"),
     ("other cell only", ".subckt disloc_core", ".subckt disloc_core_old", "holds no subcircuit disloc_core"),
 ]
 
@@ -94,5 +126,5 @@ def test_missing_netlist_is_refused(tmp_path):
 def test_circuit_ladder_is_readable():
     ladder = read_ladder(CORE)
     assert all(ohms > 0 for ohms in ladder.segments.values())
-    ratios = [ladder.ratios()[code] for code in range(-16, 16)]
+    ratios = [ladder.ratios(PTAT_SHARE)[code] for code in range(-16, 16)]
     assert ratios == sorted(ratios), "the threshold must rise with the code"

@@ -3,7 +3,7 @@
 xr1 a b b sky130_fd_pr__res_xhigh_po w=1.41 l=10
 .ends other_cell
 
-.subckt disloc_core vdd vss tap g e1 e2 r2t n1 n2 n3 n4 n5 n6
+.subckt disloc_core vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6
 + m1 m2 m3 m4 m5 m6
 
 * HYSTERESIS
@@ -22,17 +22,17 @@ xr1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40 m=2 mult=2
 * FIXED PART
 xrt1 n6 t1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=882
 xrt2 t1 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=882
-xrb1 tap b1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=466
-xrb2 b1 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=466
+xrb1 tap lo vss sky130_fd_pr__res_xhigh_po w=1.41 l=400
+xrb2 lo vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=532
 
 * TWIN CHAIN
-xm1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160
-xm2 m1 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160
-xm3 m2 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=80
-xm4 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40
-xm5 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=20
-xm6a m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
-xm6b m6 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+xm1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=5.5
+xm2 m1 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=29
+xm3 m2 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=14.5
+xm4 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.3
+xm5 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=3.7
+xm6a m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=1.9
+xm6b m6 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=5000
 
 * BIAS
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
