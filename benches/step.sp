@@ -5,14 +5,17 @@ xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
 
 * SUPPLY
 * The first run is a slow triangle that finds both thresholds. The second steps 50 mV below
-* the rising threshold to 50 mV above it, then up to the corner supply and down to a released
-* state 50 mV above the falling threshold, and to 50 mV below it. Steps have 1 us edges.
+* the rising threshold to 50 mV above it, then up to a released state and down to 50 mV above
+* the falling threshold, and to 50 mV below it. Steps have 1 us edges.
+* The released state is visited at the corner supply, or 150 mV above the rising threshold
+* where the corner supply lies below that, so the falling step always starts released.
 .param slow = 1
 .param rise = 3.0
 .param fall = 2.9
+.param visit = {max(vdd, rise + 0.15)}
 vtriangle supply mid pwl(0 0 10u 0 1m {slow*2.6} 426m {slow*3.45} 851m {slow*2.6})
 vsteps mid 0 pwl(0 0 10u 0 1m {(1-slow)*(rise-0.05)} 3m {(1-slow)*(rise-0.05)} 3.001m {(1-slow)*(rise+0.05)}
-+ 3.5m {(1-slow)*(rise+0.05)} 4m {(1-slow)*vdd} 6m {(1-slow)*(fall+0.05)} 8m {(1-slow)*(fall+0.05)}
++ 3.5m {(1-slow)*(rise+0.05)} 4m {(1-slow)*visit} 6m {(1-slow)*(fall+0.05)} 8m {(1-slow)*(fall+0.05)}
 + 8.001m {(1-slow)*(fall-0.05)} 9m {(1-slow)*(fall-0.05)})
 rsource supply vdd 10
 vground vss 0 0
@@ -23,8 +26,14 @@ vground vss 0 0
 save v(vdd) v(vok)
 tran 100u 851m 0 200u uic
 let above = v(vok) - 0.5*v(vdd)
+let time_rise = -1
+let time_fall = -1
 meas tran time_rise when above=0 rise=1 td=1m
 meas tran time_fall when above=0 fall=1 td=1m
+if time_rise lt 0 or time_fall lt 0
+  echo "ERROR: response_us, no threshold found on the slow triangle"
+  quit 1
+end
 meas tran vth_rise find v(vdd) at=time_rise
 meas tran vth_fall find v(vdd) at=time_fall
 set rising = $&vth_rise
@@ -38,8 +47,14 @@ alterparam fall = $falling
 reset
 tran 1u 9m 0 2u uic
 let above = v(vok) - 0.5*v(vdd)
+let time_up = -1
+let time_down = -1
 meas tran time_up when above=0 rise=1 td=1m
 meas tran time_down when above=0 fall=1 td=3.2m
+if time_up lt 0 or time_down lt 0
+  echo "ERROR: response_us, vok did not follow both steps"
+  quit 1
+end
 let response_us = (time_up - 3.0005m)*1e6
 print response_us
 let response_us = (time_down - 8.0005m)*1e6
