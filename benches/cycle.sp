@@ -1,80 +1,173 @@
-Disloc output states over a supply cycle
+Disloc output states over a supply cycle with a dip to 1.0 V
 
 .include $ROOT/circuits/disloc.spice
 xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
 
 * SUPPLY
-* 0 V to the corner supply in 20 ms, 5 ms at the top, back to 0 V in 20 ms
-vsource supply 0 pwl(0 0 10u 0 20m {vdd} 25m {vdd} 45m 0)
+* 0 V to the corner supply in 20 ms and 5 ms at the top. The supply then dips to 1.0 V, stays
+* there for 1 ms and returns to the corner supply, at the slope of the ramps. After a second
+* 5 ms at the top it falls to 0 V in 20 ms.
+.param slope_time = {20m*(vdd - 1)/vdd}
+.param top1 = 20m
+.param fall1 = {top1 + 5m}
+.param bottom = {fall1 + slope_time}
+.param rise2 = {bottom + 1m}
+.param top2 = {rise2 + slope_time}
+.param fall2 = {top2 + 5m}
+.param stop = {fall2 + 20m}
+vsource supply 0 pwl(0 0 10u 0 {top1} {vdd} {fall1} {vdd} {bottom} 1.0 {rise2} 1.0
++ {top2} {vdd} {fall2} {vdd} {stop} 0)
 rsource supply vdd 10
 vground vss 0 0
 
 .include $ROOT/benches/code00000.sp
 
+.csparam vdd={vdd}
+.csparam time_top1={(top1 + fall1)/2}
+.csparam time_dip={bottom}
+.csparam time_dip_end={rise2}
+.csparam time_top2={(top2 + fall2)/2}
+.csparam time_stop={stop}
+
 .control
+let corner_supply = vdd
 save v(vdd) v(vok)
-tran 5u 45m 0 20u uic
+tran 5u $&time_stop 0 20u uic
+
+* EXPECTED STATE AT THE TOP
+* A corner supply above 3.25 V lies above every untrimmed rising threshold and one below
+* 2.75 V under every falling threshold. In between the state at the top is not known.
+if corner_supply ge 3.25
+  let released = 1
+else
+  if corner_supply le 2.75
+    let released = 0
+  else
+    echo "ERROR: state_errors, the expected state at a $&corner_supply V supply is not known"
+    quit 1
+  end
+end
 
 * CHECKPOINTS
-* Low means under 0.2 V, high means over 80 % of the supply.
+* Low means under 0.2 V, high means over 80 % of the supply. Each group names the crossing
+* (rise or fall), its count and whether vok is expected high. A checkpoint that the supply does not
+* reach is skipped and named.
 let errors = 0
-foreach level 1.2 2.0 2.6
-  meas tran time_check when v(vdd)=$level rise=1
-  meas tran vok_check find v(vok) at=time_check
-  if vok_check > 0.2
-    echo "vok is not low at $level V rising"
-    let errors = errors + 1
+foreach group 1 2 3 4 5 6 7 8
+  if $group eq 1
+    set edge = rise
+    set count = 1
+    set high = 0
+    set levels = ( 1.2 2.0 2.6 )
+  end
+  if $group eq 2
+    set edge = rise
+    set count = 1
+    set high = 1
+    set levels = ( 3.4 )
+  end
+  if $group eq 3
+    set edge = fall
+    set count = 1
+    set high = 1
+    set levels = ( 3.3 )
+  end
+  if $group eq 4
+    set edge = fall
+    set count = 1
+    set high = 0
+    set levels = ( 2.5 1.5 1.2 )
+  end
+  if $group eq 5
+    set edge = rise
+    set count = 2
+    set high = 0
+    set levels = ( 1.2 1.5 2.0 2.6 )
+  end
+  if $group eq 6
+    set edge = rise
+    set count = 2
+    set high = 1
+    set levels = ( 3.4 )
+  end
+  if $group eq 7
+    set edge = fall
+    set count = 2
+    set high = 1
+    set levels = ( 3.3 )
+  end
+  if $group eq 8
+    set edge = fall
+    set count = 2
+    set high = 0
+    set levels = ( 2.5 1.5 )
+  end
+  foreach level $levels
+    if $level lt corner_supply - 0.001
+      let time_check = -1
+      meas tran time_check when v(vdd)=$level $edge=$count
+      if time_check lt 0
+        echo "ERROR: state_errors, vdd did not pass $level V on $edge $count"
+        quit 1
+      end
+      meas tran vok_check find v(vok) at=time_check
+      if $high eq 0
+        if vok_check > 0.2
+          echo "vok is not low at $level V on $edge $count"
+          let errors = errors + 1
+        end
+      else
+        if vok_check < 0.8*$level
+          echo "vok is not high at $level V on $edge $count"
+          let errors = errors + 1
+        end
+      end
+    else
+      echo "checkpoint $level V on $edge $count not reached, the corner supply is $&corner_supply V"
+    end
   end
 end
-foreach level 3.4
-  meas tran time_check when v(vdd)=$level rise=1
-  meas tran vok_check find v(vok) at=time_check
-  if vok_check < 0.8*$level
-    echo "vok is not high at $level V rising"
-    let errors = errors + 1
+
+* Both tops
+foreach moment $&time_top1 $&time_top2
+  meas tran vok_top find v(vok) at=$moment
+  meas tran vdd_top find v(vdd) at=$moment
+  if released
+    if vok_top < 0.8*vdd_top
+      echo "vok is not high at the top at $moment s"
+      let errors = errors + 1
+    end
+  else
+    if vok_top > 0.2
+      echo "vok is not low at the top at $moment s"
+      let errors = errors + 1
+    end
   end
 end
-meas tran vok_top find v(vok) at=22.5m
-meas tran vdd_top find v(vdd) at=22.5m
-if vok_top < 0.8*vdd_top
-  echo "vok is not high at the top"
+
+* Bottom of the dip
+let vok_dip = -1
+meas tran vok_dip max v(vok) from=$&time_dip to=$&time_dip_end
+if vok_dip lt 0
+  echo "ERROR: state_errors, no vok in the dip"
+  quit 1
+end
+if vok_dip > 0.2
+  echo "vok is not low in the dip to 1.0 V"
   let errors = errors + 1
-end
-foreach level 3.3
-  meas tran time_check when v(vdd)=$level fall=1
-  meas tran vok_check find v(vok) at=time_check
-  if vok_check < 0.8*$level
-    echo "vok is not high at $level V falling"
-    let errors = errors + 1
-  end
-end
-foreach level 2.5 1.5
-  meas tran time_check when v(vdd)=$level fall=1
-  meas tran vok_check find v(vok) at=time_check
-  if vok_check > 0.2
-    echo "vok is not low at $level V falling"
-    let errors = errors + 1
-  end
 end
 
 * OUTPUT EDGES
-* Crossings of half supply while the supply is above 1.2 V, two expected
+* Crossings of half supply while the supply is above 1.2 V, four expected when the tops are
+* released and none otherwise
 let above = v(vok) - 0.5*v(vdd)
 let supply_level = v(vdd)
-let edges = 0
 let points = length(above)
-let index = 1
-while index < points
-  if supply_level[index] > 1.2
-    if above[index]*above[index-1] < 0
-      let edges = edges + 1
-    end
-  end
-  let index = index + 1
-end
+let crossings = (above[1,points-1]*above[0,points-2] lt 0)*(supply_level[1,points-1] gt 1.2)
+let edges = floor(mean(crossings)*length(crossings) + 0.5)
 let output_edges = edges
 print output_edges
-let state_errors = errors + abs(edges - 2)
+let state_errors = errors + abs(edges - 4*released)
 print state_errors
 .endc
 .end

@@ -4,9 +4,16 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 ## ngspice drops the resistor temperature coefficient
 
-- Seen in the `core` bench: a lone res_xhigh_po (w=1.41, l=100) reads 147.76 kOhm at 0, 27 and 85 C, although the kit's card gives tc1 = -2.47e-3/K.
-- Cause: the body resistor of the kit's subcircuit is a behavioural `r=` expression, and ngspice applies no model temperature coefficient to it.
-- Fix: (R1 + Rth)/R2 = 18.36 nulls the bracket slope with the coefficient applied by hand. The `core` bench prints both slopes: -0.188 mV/K as simulated and +0.018 mV/K with the kit's coefficient at tt. The simulated threshold therefore falls by about 0.24 mV/K at vdd, which silicon should not show, and the `trim` bench's drift figures carry that difference.
+- Seen in the `core` bench: a lone res_xhigh_po (w=1.41, l=100) reads 147.76 kOhm at 0, 27 and 85 C.
+- Cause: the body resistor of the kit's combined subcircuit is a behavioural `r=` expression, and ngspice applies no model temperature coefficient to it. The kit's two cards also disagree. The per-device card puts tc1 = -1.47e-3/K on the body, and the combined card gives -1.47e-3 - 5e-7 R_sheet, which is -2.47e-3/K at 2000 Ohm/sq.
+- Fix: we take -1.47e-3/K as the kit's value. (R1 + R_th)/R2 = 18.66 nulls the bracket slope with it, and the `core` bench prints the slope for both values and with none. At tt these are -0.001, +0.095 and -0.135 mV/K. The simulated bracket therefore falls by about 0.135 mV/K (0.17 mV/K at vdd), which silicon should not show, and the `trim` bench's drift figures carry that difference.
+- First cut: the null was set with -2.47e-3/K, about 0.1 mV/K at vdd away from the per-device card.
+
+## p-well junction diode breaks ngspice
+
+- Seen while adding the follower wells to `disloc_sense`: a 100 nA pnp emitter with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn on it read 0.7703 V at 50 nA and 0.7704 V at 150 nA, the `core` bench found a false operating point (e1 at 0.05 V), and the `threshold` bench aborted with "Timestep too small" at tt.
+- Cause: the combined card sets rs = 900e-12, which the instance area divides to about 1e-12 Ohm at the drawn well (864.86 um2). The internal node then carries a conductance near 1e12 S beside nanoamp branches.
+- Fix: none in the schematic. The deep n-well to substrate diodes (ps2dn) are placed, the p-well to deep n-well junctions are left out, and the item stays open in signoff/pending as a tool limitation. The `wells` bench stands in with a kit MIM capacitor of the junction's zero-bias value from each of e1, e2 and r2t to vdd.
 
 ## False operating point at 0 V supply
 
@@ -18,7 +25,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 - Seen in the trim tests: with the planned 0.58 % step, code 01111 brings a part at 2.75 V only to 2.990 V, so 3.000 V is out of reach at one end of the untrimmed window.
 - Cause: 15 steps of 0.58 % give +8.7 %, and the window edge needs +9.1 %.
-- Fix: the step is 48.8 kOhm, 0.61 % of the 8 MOhm divider (18.3 mV at 3.00 V), which spans -293 mV to +275 mV.
+- Fix: the step is 49.3 kOhm, 0.62 % of the 7.9 MOhm divider (18.7 mV at 3.00 V). It was 48.8 kOhm until the trim procedure took the curvature of R_th into account, after which a part at 2.75 V fell just short again.
 
 ## Extra hysteresis from a hysteretic buffer
 
@@ -47,4 +54,17 @@ Each entry is a failure met while building the first transistor-level cut, with 
   1. A latch hold set by a delayed NMOS stack with two coupling capacitors. It passed the 1 ms ramp, released at 2.79 V at ss_cold, and powered up released on 10 ms and 100 ms ramps at ff_hot.
   2. A supply detector from a diode divider (eight PMOS over four NMOS) reading an NMOS with a PMOS diode-stack load. The load was too weak at low supply, so it released at 0.9 V.
   3. The same divider reading a long-PMOS inverter, and an input stage lifted by a diode with a keeper. The divider gave 0.55 vdd instead of 0.4, so it still released near 0.9 V, and the keeper either held lockout for good or lost to the input near 1.4 V.
-- The row stays pending. A hold that is right on every ramp seems to need a nanoamp reference current, which the buffer cannot build from its own ports.
+- A later review traced the root to the buffer's own default at low supply rather than to coupling alone: below about 1.0 V the input PMOS is off while vdd - d is under |V_tp|, so the `d`-gated NMOS wins and `x1` reads a release even on a 1 s ramp.
+- Fix: a hold in `disloc_buffer` whose reference current comes from `g` and whose detector reads `lo`, a tap of R_bot, with a clamp on `d` and a pull-down on `y` while engaged. Its form and figures are in the sections below.
+
+## Hold clamp to vss gave a false release
+
+- Seen in the `powerup` bench with the first hold, whose clamp pulled `d` to vss: `vok` rose at 2.6 V on the 1 ms ramp at tt, below the 3.0 V threshold.
+- Cause: with `d` at 0 V, MN3 conducts backwards and pulls r2t and its own channel to 0 V. When the hold let go, their recharge lifted `g` by about 0.1 V, I2 overshot, and `d` rose to 2.4 V.
+- Fix: the clamp pulls `d` down through a diode-connected NMOS, so `d` rests near r2t's lockout level, and the hold holds the buffer's node `y` low directly so that `lock` and `vok` stay in lockout.
+
+## Threshold prediction off at the ends of the code range
+
+- Seen in the `trim` bench at tt: codes 10000 and 01111 land 3.9 mV above and 4.0 mV below the prediction from N(code) and R1 + R_th(code). N alone was off by -1.5 and -10.1 mV.
+- Cause: the crossing current moves with the supply at the threshold (I1 at the trip is 99.2, 98.3 and 97.5 nA at codes 10000, 00000 and 01111), most likely through the mirror's output conductance.
+- Fix: none needed. The error stays within half a step (9.3 mV), and the procedure checks the chosen code by simulation.
