@@ -68,3 +68,28 @@ Each entry is a failure met while building the first transistor-level cut, with 
 - Seen in the `trim` bench at tt: codes 10000 and 01111 land 3.9 mV above and 4.0 mV below the prediction from N(code) and R1 + R_th(code). N alone was off by -1.5 and -10.1 mV.
 - Cause: the crossing current moves with the supply at the threshold (I1 at the trip is 99.2, 98.3 and 97.5 nA at codes 10000, 00000 and 01111), most likely through the mirror's output conductance.
 - Fix: none needed. The error stays within half a step (9.3 mV), and the procedure checks the chosen code by simulation.
+
+## Hold released too early after a 10 us ramp
+
+- Seen in the `powerup` bench at ss_cold_low (2.6 V supply, below the 3.02 V threshold): one release edge on the 10 us ramp, with `vok` high for some tens of microseconds.
+- Cause: the hold let go about 20 us after the ramp ended, while `g` was still rising towards 1.42 V (about 10 MOhm against several pF of follower gates). MN3 sits in its linear region while clamped, so half of its gate capacitance faces `d`, and the rising `g` lifted `d` to 2.69 V once the clamp let go.
+- Fix: the clamps follow `hdel`, a copy of the hold that rises at once and falls 0.15 to 0.56 ms later. It discharges into the middle of the hold's reference stack, so its current grows only as `g` settles, and it is latched to vss afterwards, so it draws nothing once released.
+- A first trial discharged `hdel` into the node that the hold's own hysteresis switch grounds while the hold falls, and the delay vanished within 1 us.
+
+## Spread of the hold's release
+
+- Seen in the `hold` bench: the release on a 1 ms ramp runs from 1.47 V (sf, 85 C) to 2.39 V (fs, 0 C), and the re-engage on a falling supply from 1.11 V to 2.01 V.
+- Cause: the detector on `lo` is in effect compared with V_F through `g`, and V_F differs by about 0.35 V between those corners, while `g` still rises with the supply near 2 V.
+- Fix: none yet. The release stays under 2.5 V and the cycle bench's dip to 1.0 V shows no release pulse at any corner run, but the margin at fs and 0 C is about 0.11 V before mismatch. A degenerated reference that followed I1 instead of V_F was tried and never re-engaged at tt.
+
+## Supply current just above the falling threshold
+
+- Seen with a static supply after a release (iq-style deck outside CI): 1.33 uA at tt 10 mV above the falling threshold, 3.06 uA at 5 mV and 4.57 uA at 2 mV.
+- Cause: the feed pair that bypasses the input stage's limiter once released lets the input stage draw about a microampere while `d` crosses mid-supply on the falling side.
+- Fix: none yet. Lengthening the feed pair to 0.42/12 gives 2.58 uA at 2 mV and cuts the hysteresis by 4 mV, so it does not close the band either. The band is listed in signoff/pending.
+
+## False release at a large time step
+
+- Seen in the whole signoff run: `threshold` at ff_hot sample 8 found no crossing, and `trim` at tt sample 7 saw `vok` high at the start of a window at code 10000 and 0 C and then found no threshold. In the threshold case `vok` rose at 2.43 V near the end of the 1 ms ramp to 2.6 V, and `d` then sat 1.34 V above vdd for the rest of the run, which no physical state allows (the mirror's junction would carry milliamps).
+- Cause: the delayed hold latches `hdel` to vss with a fast edge while the transient takes steps of up to 200 us. The same deck with a 20 us step limit, or with trtol=1, gives a clean release at 2.978 V.
+- Fix: `trtol=1` in the configuration's spice options, which tightens the truncation-error step control for every bench at about 40 % more CPU time.
