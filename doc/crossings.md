@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit 94b49e0, on the schematic netlists. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
+We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit f004953, on the schematic netlists. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
 
 | corner | process | resistors and capacitors | vdd (V) | temperature (C) |
 |---|---|---|---|---|
