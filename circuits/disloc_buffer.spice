@@ -83,6 +83,18 @@ xdnp hdn hdel vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122
 xdbn hdb hdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdbp hdb hdn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* FALL DETECTOR
+* On a fast fall xhc and xdc pull hold and hdel below vss, and the pull-up then needs up to
+* 1 ms to bring the hold back while the main path is undefined. xfc keeps the recent supply on
+* fd, and once vdd falls about |Vtp| below it, xfh and xfe discharge fd into hold and hdel.
+* fd has no leaker, so it draws no current at rest. On a slow fall it follows vdd through xfh
+* and xfe, which adds about 0.1 nA to each at 0.1 V/ms and only helps the hold engage again.
+* The wells sit on fd because fd is above vdd while the detector acts.
+xfk fd fd vdd fd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; wide, so fd keeps up with a 10 us ramp
+xfh hold vdd fd fd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe hdel vdd fd fd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfc vss fd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6   ; 2.4 pF sets both above vdd on a 10 us fall to 1.0 V at sf and fs
+
 * CLAMPS
 * The clamp holds d at the level of a diode rather than at vss. Pulled to vss, d drags r2t
 * and the channel of MN3 down with it, and their recharge at the release kicks g up by

@@ -93,3 +93,9 @@ Each entry is a failure met while building the first transistor-level cut, with 
 - Seen in the whole signoff run: `threshold` at ff_hot sample 8 found no crossing, and `trim` at tt sample 7 saw `vok` high at the start of a window at code 10000 and 0 C and then found no threshold. In the threshold case `vok` rose at 2.43 V near the end of the 1 ms ramp to 2.6 V, and `d` then sat 1.34 V above vdd for the rest of the run, which no physical state allows (the mirror's junction would carry milliamps).
 - Cause: the delayed hold latches `hdel` to vss with a fast edge while the transient takes steps of up to 200 us. The same deck with a 20 us step limit, or with trtol=1, gives a clean release at 2.978 V.
 - Fix: `trtol=1` in the configuration's spice options, which tightens the truncation-error step control for every bench at about 40 % more CPU time.
+
+## Pin pull-downs draw microamps from a driven pin at low supply
+
+- Seen in the review of the hold as built (R16): while the hold is engaged, each 0.42/4 pull-down sinks 4.5 to 8.1 uA from a trim pin driven high at 2.0 V, about 27 uA at code 01111 at tt.
+- Cause: the pull-downs are sized to empty a floating pin quickly, and their gate is the hold node, near vdd while engaged.
+- Trial: three 0.42/20 in series cut the current to under 1 uA per pin at 2.4 V (ff, 0 C), but their 126 um2 of gate on the hold node moved the hold's release at ss_cold from 2.27 V to 1.34 V on the 1 ms ramp, so the trial was taken out. The item is listed in signoff/pending.
