@@ -99,3 +99,9 @@ Each entry is a failure met while building the first transistor-level cut, with 
 - Seen in the review of the hold as built (R16): while the hold is engaged, each 0.42/4 pull-down sinks 4.5 to 8.1 uA from a trim pin driven high at 2.0 V, about 27 uA at code 01111 at tt.
 - Cause: the pull-downs are sized to empty a floating pin quickly, and their gate is the hold node, near vdd while engaged.
 - Trial: three 0.42/20 in series cut the current to under 1 uA per pin at 2.4 V (ff, 0 C), but their 126 um2 of gate on the hold node moved the hold's release at ss_cold from 2.27 V to 1.34 V on the 1 ms ramp, so the trial was taken out. The item is listed in signoff/pending.
+
+## Hold not re-engaged on a fast brown-out
+
+- Seen in the `brownout` bench (a 10 us fall from 3.6 V to 1.2 V, 30 us at the bottom, a 10 us rise to 2.5 V): `vok` reached 1.53 V at tt and 2.11 V at fs and 0 C on the way back up, under the rising threshold.
+- Cause: on a fast fall the capacitors from `hold` and `hdel` to vdd pushed both nodes below vss, and the nanoamp pull-up needed 0.2 to 1 ms to bring the hold back while the main path was undefined.
+- Fix: a fall detector keeps the recent supply on a 2.4 pF node `fd` and dumps it into `hold` and `hdel` through two PMOS once vdd falls about |V_tp| below it, which latches the hold within microseconds and draws nothing at rest. The case is now the project's row brownout_hold.
