@@ -2,7 +2,7 @@
 
 Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 106 mV lower (tt, schematic, in the `signoff run` of the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.88 uA at 3.6 V (the same run, tt, schematic).
 
-Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout from 0.1 V up. It compares `lo`, a tap of the divider at 0.45 of vdd, with a nanoamp reference taken from `g`, and releases between 1.5 and 2.4 V depending on the corner, always below the lowest falling threshold. While it is engaged a clamp holds `d` low, and it lets go only a few hundred microseconds after the hold, once `g` has settled after a fast ramp.
+Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout from 0.1 V up. It compares `lo`, a tap of the divider at 0.45 of vdd, with a nanoamp reference taken from `g`, and releases between 1.5 and 2.4 V depending on the corner, always below the lowest falling threshold. While it is engaged a clamp holds `d` low, and it lets go only a few hundred microseconds after the hold, once `g` has settled after a fast ramp. A fall detector re-engages the hold within microseconds when the supply drops fast, so a brown-out cannot leave the decision node undefined on the way back up.
 
 ## Block diagram
 
