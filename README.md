@@ -39,33 +39,34 @@ The macro has no clocked logic, so there is no RTL, logic testbench or OpenROAD 
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/disloc.toml` (configuration disloc, kind models) on the schematic, with estimated wire loads and no layout, run on 2026-12-25 on the commit that carries this file. Mismatch rows use 16 fixed-seed samples (8 for the trim rows), and the figure is the mean minus and plus 3 sigma. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C).
+Every figure in the first table comes from `signoff run signoff/disloc.toml` (configuration disloc, kind models) on the schematic, with estimated wire loads and no layout, run on 2026-12-25 by `.ci/run` in a clean clone of the commit before this file's last edit, whose circuits, benches and configuration are the same. Mismatch rows use 16 fixed-seed samples (8 for the trim rows), and the figure is the mean minus and plus 3 sigma (for vth_trimmed and vth_drift, the range over every sample). Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise, rising threshold before trim (V) | 2.75 to 3.25 | 2.919 to 3.075 | 2.936 to 3.096 | 2.903 to 3.056 | met |
-| vth_trimmed, after trim, 0 to 85 C (V) | 2.955 to 3.045 | 2.985 to 3.009 | 2.984 to 3.011 | 2.991 to 3.012 | met |
-| hysteresis (V) | 0.070 to 0.130 | 0.102 to 0.109 | 0.101 to 0.108 | 0.103 to 0.110 | met |
+| vth_rise, rising threshold before trim (V) | 2.75 to 3.25 | 2.917 to 3.078 | 2.934 to 3.099 | 2.900 to 3.059 | met |
+| vth_trimmed, after trim, 0 to 85 C (V) | 2.955 to 3.045 | 2.986 to 3.009 | 2.980 to 3.008 | 2.990 to 3.010 | met |
+| hysteresis (V) | 0.070 to 0.130 | 0.102 to 0.109 | 0.101 to 0.109 | 0.103 to 0.110 | met |
 | iq at 3.6 V (uA) | at most 2.0 | 0.884 | not required | not required | met |
 | lockout_hold, highest vok from 1.2 V on a 1 ms ramp (V) | at most 0.2 | 7.0e-8 | 1.0e-7 | 8.4e-8 | met |
-| response to 100 mV steps, rising and falling (us) | at most 50 | 33.6, 29.4 | 39.4, 34.1 | 30.3, 24.4 | met |
+| response to 100 mV steps, rising and falling (us) | at most 50 | 33.6, 29.4 | 38.2, 34.2 | 30.3, 24.4 | met |
 | function_typical, cycle state errors | 0 | 0 | | | met |
 | function, cycle state errors | 0 | 0 | 0 | 0 | met |
 | model_agreement (mV) | at most 10 | not built | not built | not built | pending |
-| vth_drift after trim, stretch (mV) | at most 15 | 3.2 to 19.8 | 6.3 to 22.9 | 0.5 to 16.4 | missed (stretch) |
+| vth_drift after trim, stretch (mV) | at most 15 | 1.8 to 20.7 | 4.9 to 23.7 | 0.2 to 17.4 | missed (stretch) |
+| brownout_hold, the project's own row (V) | at most 0.2 | 6.0e-6 | 1.0e-5 | 4.3e-6 | met |
 
-The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. The drift figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (`signoff sim signoff/disloc.toml core --corner tt --samples 0`, schematic), which silicon should not show (doc/failures.md).
+The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. The brownout_hold row is the project's own: a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V and to 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V must leave `vok` low. The drift figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (`signoff sim signoff/disloc.toml core --corner tt --samples 0`, schematic), which silicon should not show (doc/failures.md).
 
 The same run prints listed figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.3e-6, 7.0e-8, 7.3e-9 | 9.6e-6, 1.0e-7, 8.1e-9 | 7.1e-6, 8.4e-8, 1.2e-8 |
+| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.6e-6, 1.0e-7, 8.1e-9 | 7.0e-6, 8.4e-8, 1.2e-8 |
 | powerup, hold release on the same ramps (V) | 3.60, 2.06, 1.89 | 4.40, 2.27, 2.09 | 4.11, 1.59, 1.49 |
 | powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | powerup, highest d - vdd (V) | under 1e-14 | under 1e-14 | under 1e-14 |
-| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.125 at 4.4 V | | |
-| iq, 10 mV below the rising threshold (uA) | 0.788 | | |
+| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.12 at 4.4 V | | |
+| iq, 10 mV below the rising threshold (uA) | 0.789 | | |
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
