@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit 678d13f, on the schematic netlists. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
+We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit cd041b2, on the schematic netlists. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
 
 | corner | process | resistors and capacitors | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The table is signoff's own, with failures included.
 | highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 23.715 | mV | ss_cold sample 8 | 0.187 | 23.715 | missed on the schematic (stretch) |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| highest output level after a 10 us fall from 3.6 V to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold | at most 0.2 |  | V |  |  |  | not measured |
+| highest output level after a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold | at most 0.2 | 1.8199e-05 | V | fs_cold | 1.8878e-06 | 1.8199e-05 | met on the schematic |
 
 ## Figures by corner
 
@@ -49,9 +49,10 @@ Every value that the run judged, by corner. Mismatch rows give the range over th
 | vth_drift | mV | 1.835 to 20.747 | 4.877 to 23.715 | 0.187 to 17.415 |  |  |  |  |  |  |  |  |
 | function_typical |  | 0 |  |  |  |  |  |  |  |  |  |  |
 | function |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| brownout_hold | V | 2.4983e-06 to 6.0073e-06 | 2.986e-06 to 1.0417e-05 | 2.3289e-06 to 4.3098e-06 | 2.999e-06 to 1.0369e-05 | 2.3236e-06 to 4.309e-06 | 2.9724e-06 to 1.0435e-05 | 2.333e-06 to 4.293e-06 | 1.8878e-06 to 3.4925e-06 | 2.2516e-06 to 3.9455e-06 | 3.4947e-06 to 1.8199e-05 | 3.6381e-06 to 1.0007e-05 |
 
 ## Verdict
 
 ```
-SIGNOFF FAIL crossings (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN crossings (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
