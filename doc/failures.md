@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix. Figures are from `signoff sim signoff/disloc.toml BENCH --corner CORNER --samples 0` on the schematic unless stated.
+Each entry is a design failure met so far, with its cause and the fix. Figures are from `signoff sim signoff/disloc.toml BENCH --corner CORNER --samples 0` on the schematic unless stated.
 
 ## ngspice drops the resistor temperature coefficient
 
@@ -78,7 +78,7 @@ Each entry is a failure met while building the first transistor-level cut, with 
 
 ## Spread of the hold's release
 
-- Seen in the `hold` bench: the release on a 1 ms ramp runs from 1.47 V (sf, 85 C) to 2.39 V (fs, 0 C), and the re-engage on a falling supply from 1.11 V to 2.01 V.
+- Seen in the `hold` bench: the release on a 1 ms ramp runs from 1.47 V (sf, 85 C) to 2.39 V (fs, 0 C), and the re-engage on a slow falling supply from 1.16 V to 2.01 V (1.11 V at sf and 85 C before the fall detector was added).
 - Cause: the detector on `lo` is in effect compared with V_F through `g`, and V_F differs by about 0.35 V between those corners, while `g` still rises with the supply near 2 V.
 - Fix: none yet. The release stays under 2.5 V and the cycle bench's dip to 1.0 V shows no release pulse at any corner run, but the margin at fs and 0 C is about 0.11 V before mismatch. A degenerated reference that followed I1 instead of V_F was tried and never re-engaged at tt.
 
