@@ -2,10 +2,10 @@ CONFIG := signoff/disloc.toml
 PYTHON ?= python3
 CROSSINGS_JOBS ?= 2
 
-.PHONY: typical test pytest signoff crossings clean
+.PHONY: typical test pytest signoff crossings layout netlists layout-png clean
 
 # Thresholds, hysteresis and quiescent current at the typical corner, schematic, no mismatch
-typical:
+typical: netlists
 	signoff sim $(CONFIG) threshold --corner tt --samples 0
 	signoff sim $(CONFIG) iq --corner tt --samples 0
 
@@ -14,15 +14,41 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: netlists
 	signoff run $(CONFIG)
+	signoff run signoff/disloc_core.toml
 
 # Crossings of the ranges, outside CI
 # The pipe through tee hides signoff's exit status, so a FAIL verdict still gets its page.
-crossings:
+crossings: netlists
 	mkdir -p build
 	signoff run signoff/crossings.toml -j $(CROSSINGS_JOBS) 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py
+
+# Drawn core, from the kit's generators in Magic
+# Magic still exits 0 after an error in the script, so the old GDS is removed first and looked for after.
+# Magic crashes when HOME is unset, so an unset HOME is pointed at the build folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/disloc_core.gds
+
+layout:
+	mkdir -p build/layout
+	rm -f $(CORE_GDS)
+	HOME="$${HOME:-$(CURDIR)/build/layout}" magic -dnull -noconsole -rcfile $(MAGICRC) layout/disloc_core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1
+	test -s $(CORE_GDS) || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# Simulated core netlists
+# Each series chain of res_xhigh_po units becomes one instance of the same resistance, because
+# ngspice finds false states on the links between units (doc/failures.md).
+netlists: layout
+	mkdir -p build/netlists
+	$(PYTHON) scripts/merge_units.py circuits/disloc_core.spice build/netlists/disloc_core.spice
+	signoff extract signoff/disloc_core.toml
+	$(PYTHON) scripts/merge_units.py build/extracted/disloc_core.spice build/extracted/disloc_core.merged.spice
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:
 	rm -rf build

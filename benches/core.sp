@@ -8,7 +8,8 @@ xmn1 g1 g1 e1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 fcopy vdd g3 vsense 1
 xmn3 g3 g3 r2t r2t sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xr2 r2t e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=374.42
+xr2a r2t r2m vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr2b r2m e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3c vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40

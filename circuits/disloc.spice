@@ -6,11 +6,9 @@ xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 trim4 trim3 trim2 trim1 
 xbuffer vdd vss d lo g vok lock hold disloc_buffer
 
 * ESTIMATED WIRE LOADS
+* tap, lo and g run mostly inside the drawn core, whose extraction carries them.
 cwd d vss 5f
-cwg g vss 10f
-cwt tap vss 10f
 cwl lock vss 20f
 cwh hold vss 20f
-cwo lo vss 5f
 
 .ends disloc

@@ -29,7 +29,7 @@ def _arguments(argv):
     measure.add_argument("--res", default="typ", help="typ, high or low")
     measure.add_argument("--cap", default="typ", help="typ, high or low")
     measure.add_argument("--vdd", type=float, default=3.6, help="the header's vdd parameter, V")
-    measure.add_argument("--options", default="reltol=1e-4", help="more .option settings")
+    measure.add_argument("--options", default="reltol=1e-4 method=gear trtol=1", help="more .option settings, by default those of signoff/disloc.toml")
     measure.add_argument("--cells", nargs="+", help="netlists of the leaf cells (default circuits/CELL.spice)")
     measure.add_argument("--dir", help="work folder (default build/disloc_trim/seedN)")
 

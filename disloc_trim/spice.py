@@ -14,6 +14,7 @@ DECOUPLING_FARADS = 100e-9
 TRIM_OHMS = 1000
 LOAD_FARADS = 1e-12
 RISE_SECONDS = 1e-3  # 0 V to the start of a window
+RISE_POINTS = 200  # breakpoints on the rise, so that ngspice steps at most 5 us through it
 RAMP_RATE = 2.0  # V/s inside a window, slow enough for under 1 mV of lag
 MAX_STEP = 100e-6  # s, 0.2 mV of supply at the window's rate
 
@@ -86,7 +87,11 @@ def control(measurements):
     # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing.
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save vdd vok"]
     for one in measurements:
-        ramp = [0, 0, one.window_begins, one.start, one.end_time, one.stop]
+        # Long steps through the hold's release have landed a unit netlist of the core on false
+        # states of the kit's resistor model, so the rise is cut into short pieces.
+        rise = [value for index in range(1, RISE_POINTS + 1)
+                for value in (one.window_begins * index / RISE_POINTS, one.start * index / RISE_POINTS)]
+        ramp = [0, 0, *rise, one.end_time, one.stop]
         lines += [
             "",
             f"* {one.name.upper()}, CODE {pattern(one.code)} AT {one.temp:g} C",
@@ -136,7 +141,7 @@ def run(folder, stem, deck_netlist, measurements):
     return {one.name: read_waveform(folder / f"{one.name}.txt") for one in measurements}
 
 
-def kit_header(process="tt", res="typ", cap="typ", seed=1, temp=27.0, vdd=3.6, options="reltol=1e-4", pdk_root=None, mismatch=True):
+def kit_header(process="tt", res="typ", cap="typ", seed=1, temp=27.0, vdd=3.6, options="reltol=1e-4 method=gear trtol=1", pdk_root=None, mismatch=True):
     """A header like signoff's: the kit's models, seed, temperature and vdd."""
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:

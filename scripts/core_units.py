@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+WIDTH = 1.41  # um
+
+# UNIT LENGTHS, um
+# One instance a trim segment, since series units of 20 to 30 um left floating nodes on which
+# ngspice found false states of the kit's voltage coefficient (doc/failures.md).
+UNITS = {
+    "long": 187.21,  # half of R2
+    "eight": 266.98,  # eight trim steps
+    "hysteresis": 166.85,  # five steps
+    "four": 133.48,
+    "two": 66.74,
+    "step": 33.37,  # one trim step, 49.3 kOhm
+    "twin_eight": 170.02,  # twins: 0.637 of their segment, heads included
+    "twin_hysteresis": 106.25,
+    "twin_four": 85.00,
+    "twin_two": 42.49,
+    "twin_step": 21.24,
+}
+
+# SEGMENTS
+# name, upper node, lower node, units in series from the upper end, comment
+SEGMENTS = (
+    ("rh", "vdd", "n1", [("hysteresis", 1)], "hysteresis, shorted once released; 106 mV at tt"),
+    ("s4", "n1", "n2", [("eight", 2)], "16 steps, in while trim4 = 0"),
+    ("s3", "n2", "n3", [("eight", 1)], "8 steps"),
+    ("s2", "n3", "n4", [("four", 1)], "4 steps"),
+    ("s1", "n4", "n5", [("two", 1)], "2 steps"),
+    ("s0", "n5", "n6", [("step", 1)], "1 step"),
+    ("rt", "n6", "tap", [("long", 2), ("step", 1)], "centres the rising threshold at tt"),
+    ("rb", "tap", "lo", [("long", 9), ("four", 1)], "R_bot above lo"),
+    ("rl", "lo", "vss", [("long", 13)], "lo at 0.45 of vdd"),
+    ("th", "tap", "m1", [("twin_hysteresis", 1)], "twin of rh, in once released"),
+    ("t4", "m1", "m2", [("twin_eight", 2)], "twin of s4"),
+    ("t3", "m2", "m3", [("twin_eight", 1)], "twin of s3"),
+    ("t2", "m3", "m4", [("twin_four", 1)], "twin of s2"),
+    ("t1", "m4", "m5", [("twin_two", 1)], "twin of s1"),
+    ("t0", "m5", "m6", [("twin_step", 1)], "twin of s0"),
+    ("r1", "m6", "g", [("long", 31)], "(R1 + R_th)/R2 = 18.7 nulls the bracket slope with tc1 = -1.47e-3/K"),
+    ("r2", "r2t", "e3", [("long", 2)], "553k, crossing current near 99 nA at 27 C"),
+)
+
+# DUMMIES, as drawn at the ends of each row of units
+RESISTOR_DUMMIES = {"long": 4, "eight": 2, "hysteresis": 2}
+PNP_DUMMIES = 20
+
+PORTS = "vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6"
+
+
+def resistor_lines():
+    lines = []
+    for name, upper, lower, units, comment in SEGMENTS:
+        lengths = [UNITS[unit] for unit, count in units for _ in range(count)]
+        lines.append(f"* {name}: {comment}")
+        for index, length in enumerate(lengths, 1):
+            start = upper if index == 1 else f"{name}_{index - 1}"
+            end = lower if index == len(lengths) else f"{name}_{index}"
+            lines.append(f"x{name}_{index} {start} {end} vss {RESISTOR} w={WIDTH} l={length}")
+        lines.append("")
+    return lines
+
+
+def dummy_lines():
+    lines = []
+    for unit, count in RESISTOR_DUMMIES.items():
+        lines += [f"xd{unit}_{index} vss vss vss {RESISTOR} w={WIDTH} l={UNITS[unit]}" for index in range(1, count + 1)]
+    lines += [f"xqd_{index} vss vss vss {PNP}" for index in range(1, PNP_DUMMIES + 1)]
+    return lines
+
+
+def netlist():
+    lines = [
+        f".subckt disloc_core {PORTS}",
+        "",
+        "* Written by scripts/core_units.py from its unit table. Every resistor is res_xhigh_po at",
+        "* w=1.41 (2 kOhm/sq), built from the units that layout/disloc_core.tcl draws, so only ratios",
+        "* set the threshold and LVS compares unit for unit.",
+        "",
+        "* DIVIDER AND SUPPLY BRANCH",
+    ]
+    lines += resistor_lines()
+    lines += [
+        "* PNP UNITS",
+        "* W3p40L3p40 throughout because it matches to 0.22 % in saturation current.",
+        f"xq1 vss vss e1 {PNP}",
+        f"xq2 vss vss e2 {PNP}",
+    ]
+    lines += [f"xq3_{index} vss vss e3 {PNP}" for index in range(1, 9)]
+    lines += ["", "* DUMMIES"]
+    lines += dummy_lines()
+    lines += ["", ".ends disloc_core", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "circuits/disloc_core.spice")
+    target.write_text(netlist())

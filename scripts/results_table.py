@@ -1,0 +1,84 @@
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+VIEWS = ("schematic", "extracted")
+
+
+class Missing(Exception):
+    pass
+
+
+def rows_of(configs):
+    rows = {}
+    for config in configs:
+        data = tomllib.loads(Path(config).read_text())
+        if "include" in data:
+            rows.update(rows_of([data["include"]]))
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def read_values(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise Missing(f"cannot read {path}: {error.strerror}") from None
+    values = defaultdict(list)
+    for entry in csv.DictReader(lines):
+        corner = entry["where"].split()[0].rstrip(",")
+        try:
+            values[entry["row"], corner].append(float(entry["value"]))
+        except ValueError:
+            raise Missing(f"{path}: {entry['value']!r} is not a number") from None
+    if not values:
+        raise Missing(f"{path} holds no figures")
+    return values
+
+
+def cell(spec, figures):
+    """The worst figure against a lone bound, else the range. A 3 sigma row gives its two bounds."""
+    if not figures:
+        return ""
+    if "min" in spec and "max" in spec:
+        return f"{min(figures):.4g} to {max(figures):.4g}" if len(figures) > 1 else f"{figures[0]:.4g}"
+    return f"{max(figures):.3g}" if "max" in spec else f"{min(figures):.3g}"
+
+
+def limit(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+
+
+def main(arguments):
+    if len(arguments) < 3 or len(arguments) % 2 == 0:
+        sys.exit("usage: results_table.py CONFIG[,CONFIG] VIEW VALUES.csv [VIEW VALUES.csv ...]")
+    rows = rows_of(arguments[0].split(","))
+    runs = []
+    for view, path in zip(arguments[1::2], arguments[2::2]):
+        if view not in VIEWS:
+            sys.exit(f"results_table: view {view} is not one of {', '.join(VIEWS)}")
+        runs.append((view, read_values(path)))
+
+    print("| row | limit | netlist | " + " | ".join(CORNERS) + " |")
+    print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " |")
+    for name, spec in rows.items():
+        label = f"{name} ({spec['unit']})" if spec.get("unit") else name
+        label += ", stretch" if spec.get("stretch") else ""
+        for index, (view, values) in enumerate(runs):
+            cells = [cell(spec, values.get((name, corner), [])) for corner in CORNERS]
+            if not any(cells):
+                cells = ["not run"] * len(CORNERS)
+            print(f"| {label if index == 0 else ''} | {limit(spec) if index == 0 else ''} | {view} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except Missing as error:
+        sys.exit(f"results_table: {error}")

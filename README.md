@@ -2,6 +2,8 @@
 
 Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 106 mV lower (tt, schematic, in the `signoff run` of the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.88 uA at 3.6 V (the same run, tt, schematic).
 
+The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
+
 Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout from 0.1 V up. It compares `lo`, a tap of the divider at 0.45 of vdd, with a nanoamp reference taken from `g`, and releases between 1.5 and 2.4 V depending on the corner, always below the lowest falling threshold. While it is engaged a clamp holds `d` low, and it lets go only a few hundred microseconds after the hold, once `g` has settled after a fast ramp. A fall detector re-engages the hold within microseconds when the supply drops fast, so a brown-out cannot leave the decision node undefined on the way back up.
 
 ## Block diagram
@@ -20,11 +22,11 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 
 | cell | file | holds |
 | --- | --- | --- |
-| disloc_core | circuits/disloc_core.spice | Q1, Q2, Q3 (1:1:8 W3p40L3p40 units), R1 with its twins, R2 and the divider with trim and hysteresis segments and the `lo` tap |
+| disloc_core | circuits/disloc_core.spice (typed by scripts/core_units.py), layout/disloc_core.tcl | Q1, Q2, Q3 (1:1:8 W3p40L3p40 units), R1 with its twins, R2 and the divider with trim and hysteresis segments and the `lo` tap, drawn |
 | disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their deep n-well diodes, the PMOS mirror MP1 and MP2 (five 5/20 in series each) |
 | disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments and their twins, pin inverters, keepers and hold-driven pull-downs on the trim pins |
 | disloc_buffer | circuits/disloc_buffer.spice | low-supply hold with its delayed clamp, input stage, Schmitt second stage, `lock` and `vok` drivers |
-| disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads |
+| disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads between them |
 
 ## Ports
 
@@ -36,6 +38,28 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 | vok | output | high above the threshold, low in lockout. Load 1 pF. |
 
 The macro has no clocked logic, so there is no RTL, logic testbench or OpenROAD flow.
+
+## Layout core
+
+![drawn core](doc/layout.png)
+
+`disloc_core` is drawn by one Magic script from the PDK's device generators (`make layout`, then `make layout-png` for the picture). The cell is 180 by 308 um. Every resistor is res_xhigh_po at w = 1.41 um in these units:
+
+| unit | length (um) | count | used in |
+| --- | --- | --- | --- |
+| long | 187.21 | 57 and 4 dummies | R1 (31), R_bot (9 above `lo`, 13 below), R_t (2), R2 (2) |
+| eight | 266.98 | 3 and 2 dummies | the 16-step (2) and 8-step segments |
+| hysteresis, four, two, step | 166.85, 133.48, 66.74, 33.37 | 1 or 2 each, 2 hysteresis dummies | the hysteresis segment, 4, 2 and 1 steps, the remainders of R_bot and R_t |
+| twins | 0.637 of their segment | 7 | one for each top segment |
+
+- The long units sit in one row of strips, interdigitated so that R1, R2, the long units of R_t and those of R_bot all have their centroid on the centre strip, with two dummies at each end.
+- The trim and hysteresis segments and their twins are single strips in two shorter rows, each ending on dummies. Only the long units of the top share the bottom's centroid. A sheet-resistance gradient of 1 %/mm moves the rising threshold by at most 0.56 mV through this (doc/design_review.rst, L2).
+- The ten pnp units form a 6 by 5 array with Q1 and Q2 side by side in the centre row, Q3's eight units in the rows above and below, and dummies around. One p+ ring ties the substrate to vss.
+- Every port is a metal2 pad on the bottom edge.
+
+`signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog) checks the layout with zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match against the unit schematic, and its own row on the core alone: the rising threshold moved by the core's divider ratio, branch ratio and PTAT pair against their design values, at most 28 mV over 20 mismatch samples at each corner. A layout fault (one Q3 unit tied off as a dummy) must fail that row.
+
+The simulated netlists hold each series chain of units as one instance of the same resistance (`make netlists`, scripts/merge_units.py), for the schematic and for Magic's extraction alike. With every unit simulated, ngspice left the links between units at kilovolts in about one start-up in twenty, a false state of the PDK's resistor model (doc/failures.md).
 
 ## Results
 
@@ -79,8 +103,11 @@ Open rows and parts not built yet are listed, with their reasons, in signoff/pen
 The project needs the `signoff` command of this machine, with ngspice and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-make            # thresholds, hysteresis and quiescent current at tt, schematic, no mismatch
-make test       # the Python tests, then signoff run signoff/disloc.toml whole
+make            # thresholds, hysteresis and quiescent current at tt, extracted core, no mismatch
+make layout     # the drawn core, build/layout/disloc_core.gds
+make netlists   # the simulated netlists of the core, schematic and extracted
+make layout-png # doc/layout.png
+make test       # the Python tests, then signoff run on signoff/disloc.toml and signoff/disloc_core.toml
 make crossings  # signoff run signoff/crossings.toml, then doc/crossings.md (outside CI)
 ```
 

@@ -105,3 +105,15 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen in the `brownout` bench (a 10 us fall from 3.6 V to 1.2 V, 30 us at the bottom, a 10 us rise to 2.5 V): `vok` reached 1.53 V at tt and 2.11 V at fs and 0 C on the way back up, under the rising threshold.
 - Cause: on a fast fall the capacitors from `hold` and `hdel` to vdd pushed both nodes below vss, and the nanoamp pull-up needed 0.2 to 1 ms to bring the hold back while the main path was undefined.
 - Fix: a fall detector keeps the recent supply on a 2.4 pF node `fd` and dumps it into `hold` and `hdel` through two PMOS once vdd falls about |V_tp| below it, which latches the hold within microseconds and draws nothing at rest. The case is now the project's row brownout_hold.
+
+## False states on the links between resistor units
+
+- Seen after the core was split into units. With every trim segment and twin built from series units of 21.07 to 33.37 um, `signoff run signoff/disloc.toml` lost the `threshold` figures of 4 of the 44 mismatch runs that had finished when it was stopped, and `python3 -m disloc_trim measure --seed 1` outside signoff never found a release up to 3.55 V. In tt sample 13 the links inside the twin chains th and t1 and the step chain s1 jumped to about 2.6 kV at 0.40 ms of the 1 ms start-up ramp, with vdd at 1.1 V. With one instance for each trim segment, ff_hot sample 11 still left the links of R_t at 2.1 kV and 1.5 kV at 0.88 ms, and a scratch run of the first 4 ms of the `threshold` bench went false in 4 of 72 runs (24 seeds at each corner).
+- Cause: the kit's res_xhigh_po body carries a voltage coefficient of the form 1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2), which turns negative once a unit holds about 7 V per um of its length, about 150 V for a 21 um unit and 1 kV for a long one. A link between two units is reached by nothing but those two bodies and their small capacitance, so one long Newton step through the hold's release can leave it beyond that point, where the pair runs away as a negative resistor.
+- Fix: the netlists that are simulated hold each series chain of units as one instance of the same resistance (scripts/merge_units.py, run by `make netlists` on the schematic and on Magic's extraction), and a link's capacitance moves to the nearer end of its chain. The unit schematic stays the one that LVS and the layout follow. The same scratch run then went false 0 times in 72. The trim measurement outside signoff, which simulates the unit schematic, cuts its rise into 5 us pieces (breakpoints every 5 us through the first 3 ms of the `threshold` bench gave 0 false in 72 on the units in the same scratch run) and uses the options of signoff/disloc.toml (`reltol=1e-4 method=gear trtol=1`).
+
+## Threshold moved by the unit lengths
+
+- Seen in `signoff sim signoff/disloc.toml threshold --corner tt --samples 0` on the unit schematic: the rising threshold moved from 2.9996 V to 2.9920 V.
+- Cause: R_bot, R_t and R1 are whole numbers of 187.21 um units with one short remainder each, so N fell by 0.33 % and (R1 + R_th)/R2 rose by 0.2 % against the single-segment values.
+- Fix: none needed. The untrimmed window is 3.00 V ±250 mV and trim takes out the offset. The twins were recomputed as 0.637 of their segments, heads included, the new least-squares slope of R_th against the top resistance, so R1 + R_th stays within 0.1 % from code 10000 to 01111.
