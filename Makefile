@@ -4,7 +4,7 @@ CROSSINGS_JOBS ?= 2
 
 .PHONY: typical test pytest signoff crossings layout netlists layout-png clean
 
-# Thresholds, hysteresis and quiescent current at the typical corner, schematic, no mismatch
+# Thresholds, hysteresis and quiescent current at the typical corner, extracted core, no mismatch
 typical: netlists
 	signoff sim $(CONFIG) threshold --corner tt --samples 0
 	signoff sim $(CONFIG) iq --corner tt --samples 0

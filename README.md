@@ -63,38 +63,62 @@ The simulated netlists hold each series chain of units as one instance of the sa
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/disloc.toml` (configuration disloc, kind models) on the schematic, with estimated wire loads and no layout, run on 2026-12-25 by `.ci/run` in a clean clone of the commit before this file's last edit, whose circuits, benches and configuration are the same. Mismatch rows use 16 fixed-seed samples (8 for the trim rows), and the figure is the mean minus and plus 3 sigma (for vth_trimmed and vth_drift, the range over every sample). Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C).
+The figures below come from two runs of configuration disloc (kind models) on commit 5182116, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-25 outside CI:
+- extracted: `signoff run signoff/disloc.toml`, with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout.
+- schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout --schematic`, the same rows with the core's schematic.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hysteresis show the mean minus and plus 3 sigma, vth_trimmed the range over every sample and temperature, and a row with one limit its worst figure. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). The tables are typed by `python3 scripts/results_table.py CONFIG schematic VALUES.csv extracted VALUES.csv` from the runs' spec/values.csv.
+
+| row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise, rising threshold before trim (V) | 2.75 to 3.25 | 2.917 to 3.078 | 2.934 to 3.099 | 2.900 to 3.059 | met |
-| vth_trimmed, after trim, 0 to 85 C (V) | 2.955 to 3.045 | 2.986 to 3.009 | 2.980 to 3.008 | 2.990 to 3.010 | met |
-| hysteresis (V) | 0.070 to 0.130 | 0.102 to 0.109 | 0.101 to 0.109 | 0.103 to 0.110 | met |
-| iq at 3.6 V (uA) | at most 2.0 | 0.884 | not required | not required | met |
-| lockout_hold, highest vok from 1.2 V on a 1 ms ramp (V) | at most 0.2 | 7.0e-8 | 1.0e-7 | 8.4e-8 | met |
-| response to 100 mV steps, rising and falling (us) | at most 50 | 33.6, 29.4 | 38.2, 34.2 | 30.3, 24.4 | met |
-| function_typical, cycle state errors | 0 | 0 | | | met |
-| function, cycle state errors | 0 | 0 | 0 | 0 | met |
-| model_agreement (mV) | at most 10 | not built | not built | not built | pending |
-| vth_drift after trim, stretch (mV) | at most 15 | 1.8 to 20.7 | 4.9 to 23.7 | 0.2 to 17.4 | missed (stretch) |
-| brownout_hold, the project's own row (V) | at most 0.2 | 6.0e-6 | 1.0e-5 | 4.3e-6 | met |
+| vth_rise (V) | 2.75 to 3.25 | schematic | 2.907 to 3.102 | 2.924 to 3.123 | 2.893 to 3.081 |
+|  |  | extracted | 2.91 to 3.099 | 2.927 to 3.12 | 2.894 to 3.078 |
+| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.989 to 3.01 | 2.992 to 3.01 | 2.986 to 3.009 |
+|  |  | extracted | 2.987 to 3.007 | 2.982 to 3.006 | 2.987 to 3.008 |
+| hysteresis (V) | 0.07 to 0.13 | schematic | 0.1008 to 0.1111 | 0.1007 to 0.1106 | 0.1031 to 0.1113 |
+|  |  | extracted | 0.1024 to 0.11 | 0.1021 to 0.1092 | 0.1041 to 0.1107 |
+| iq (uA) | at most 2 | schematic | 0.885 |  |  |
+|  |  | extracted | 0.885 |  |  |
+| lockout_hold (V) | at most 0.2 | schematic | 7.01e-08 | 1.01e-07 | 8.45e-08 |
+|  |  | extracted | 7.03e-08 | 1.01e-07 | 8.47e-08 |
+| response (us) | at most 50 | schematic | 33.6 | 38.2 | 32.3 |
+|  |  | extracted | 33.2 | 37.8 | 30.1 |
+| model_agreement (mV) | at most 10 | schematic | not run | not run | not run |
+|  |  | extracted | not run | not run | not run |
+| vth_drift (mV), stretch | at most 15 | schematic | 9.85 | 12.7 | 6.32 |
+|  |  | extracted | 12.2 | 15.4 | 8.85 |
+| function_typical | at most 0 | schematic | 0 |  |  |
+|  |  | extracted | 0 |  |  |
+| function | at most 0 | schematic | 0 | 0 | 0 |
+|  |  | extracted | 0 | 0 | 0 |
+| brownout_hold (V) | at most 0.2 | schematic | 6.01e-06 | 1.04e-05 | 4.34e-06 |
+|  |  | extracted | 6.05e-06 | 1.05e-05 | 4.32e-06 |
 
-The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. The brownout_hold row is the project's own: a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V and to 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V must leave `vok` low. The drift figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (`signoff sim signoff/disloc.toml core --corner tt --samples 0`, schematic), which silicon should not show (doc/failures.md).
+Every row is met with the core extracted except model_agreement, whose model is not built yet. The stretch row vth_drift reads 15.4 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show.
 
-The same run prints listed figures that no row judges:
+The row on the core alone comes from `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit) and `signoff sim signoff/disloc_core.toml ratios --schematic`, 20 samples at each corner, on the same commit:
+
+| row | limit | netlist | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| core_ratio_error (mV) | at most 28 | schematic | 5.64 | 6.53 | 9.05 |
+|  |  | extracted | 9.89 | 8.08 | 13 |
+
+The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. The brownout_hold row is the project's own: a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V and to 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V must leave `vok` low.
+
+The extracted run prints listed figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.6e-6, 1.0e-7, 8.1e-9 | 7.0e-6, 8.4e-8, 1.2e-8 |
-| powerup, hold release on the same ramps (V) | 3.60, 2.06, 1.89 | 4.40, 2.27, 2.09 | 4.11, 1.59, 1.49 |
+| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.7e-6, 1.0e-7, 8.1e-9 | 7.2e-6, 8.5e-8, 1.2e-8 |
+| powerup, hold release on the same ramps (V) | 3.60, 2.07, 1.89 | 4.40, 2.28, 2.09 | 4.32, 1.59, 1.49 |
 | powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | powerup, highest d - vdd (V) | under 1e-14 | under 1e-14 | under 1e-14 |
-| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.12 at 4.4 V | | |
-| iq, 10 mV below the rising threshold (uA) | 0.789 | | |
+| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.13 at 4.4 V | | |
+| iq, 10 mV below the rising threshold (uA) | 0.788 | | |
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a second configuration, signoff/crossings.toml. It runs outside CI because of its length, and its last results are in doc/crossings.md.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length, and its last results are in doc/crossings.md.
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending.
 
