@@ -1,6 +1,6 @@
 # Disloc
 
-Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 106 mV lower (tt, schematic, in the `signoff run` of the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.88 uA at 3.6 V (the same run, tt, schematic).
+Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 106 mV lower (the mean at tt with the core extracted, in the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.885 uA at 3.6 V (the same run, tt).
 
 The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
 
@@ -118,7 +118,7 @@ The extracted run prints listed figures that no row judges:
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length, and its last results are in doc/crossings.md.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last results, in doc/crossings.md, were run on the schematic before the core was drawn.
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending.
 
