@@ -9,7 +9,7 @@ from .errors import TrimError, WindowMissed
 TARGET = 3.000  # V
 
 # Share of the bracket that scales with (R1 + R_th)/R2 at code 00000, 27 C: ptat_share of
-# `signoff sim signoff/disloc.toml core --corner tt --samples 0` on the schematic (0.42987).
+# `signoff sim signoff/disloc.toml core --corner tt --samples 0` with the core extracted (0.43047).
 PTAT_SHARE = 0.430
 TRIM_TEMP = 27.0
 TEMPERATURES = (0.0, 27.0, 85.0)

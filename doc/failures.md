@@ -6,7 +6,7 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen in the `core` bench: a lone res_xhigh_po (w=1.41, l=100) reads 147.76 kOhm at 0, 27 and 85 C.
 - Cause: the body resistor of the kit's combined subcircuit is a behavioural `r=` expression, and ngspice applies no model temperature coefficient to it. The kit's two cards also disagree. The per-device card puts tc1 = -1.47e-3/K on the body, and the combined card gives -1.47e-3 - 5e-7 R_sheet, which is -2.47e-3/K at 2000 Ohm/sq.
-- Fix: we take -1.47e-3/K as the kit's value. (R1 + R_th)/R2 = 18.66 nulls the bracket slope with it, and the `core` bench prints the slope for both values and with none. At tt these are -0.001, +0.095 and -0.135 mV/K. The simulated bracket therefore falls by about 0.135 mV/K (0.17 mV/K at vdd), which silicon should not show, and the `trim` bench's drift figures carry that difference.
+- Fix: we take -1.47e-3/K as the kit's value. (R1 + R_th)/R2 = 18.66 nulls the bracket slope with it, and the `core` bench prints the slope for both values and with none. At tt these are -0.001, +0.095 and -0.135 mV/K, and +0.006, +0.102 and -0.128 mV/K with the drawn core ((R1 + R_th)/R2 = 18.70, extracted). The simulated bracket therefore falls by about 0.135 mV/K (0.17 mV/K at vdd), which silicon should not show, and the `trim` bench's drift figures carry that difference.
 - First cut: the null was set with -2.47e-3/K, about 0.1 mV/K at vdd away from the per-device card.
 
 ## p-well junction diode breaks ngspice
