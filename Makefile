@@ -2,10 +2,10 @@ CONFIG := signoff/disloc.toml
 PYTHON ?= python3
 CROSSINGS_JOBS ?= 2
 
-.PHONY: typical test pytest signoff crossings layout netlists layout-png clean
+.PHONY: typical test pytest signoff crossings layout netlists model layout-png clean
 
 # Thresholds, hysteresis and quiescent current at the typical corner, extracted core, no mismatch
-typical: netlists
+typical: netlists model
 	signoff sim $(CONFIG) threshold --corner tt --samples 0
 	signoff sim $(CONFIG) iq --corner tt --samples 0
 
@@ -14,13 +14,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists model
 	signoff run $(CONFIG)
 	signoff run signoff/disloc_core.toml
 
 # Crossings of the ranges, outside CI
 # The pipe through tee hides signoff's exit status, so a FAIL verdict still gets its page.
-crossings: netlists
+crossings: netlists model
 	mkdir -p build
 	signoff run signoff/crossings.toml -j $(CROSSINGS_JOBS) 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py
@@ -46,6 +46,11 @@ netlists: layout
 	$(PYTHON) scripts/merge_units.py circuits/disloc_core.spice build/netlists/disloc_core.spice
 	signoff extract signoff/disloc_core.toml
 	$(PYTHON) scripts/merge_units.py build/extracted/disloc_core.spice build/extracted/disloc_core.merged.spice
+
+# Verilog-A model
+model:
+	mkdir -p build/model
+	openvaf model/disloc.va -o build/model/disloc.osdi
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py

@@ -63,7 +63,8 @@ def verdict_line(log, report):
     return line
 
 
-def corners_of(config, seen=None):
+def entries_of(config, key, seen=None):
+    """The [[key]] tables of a configuration and its includes."""
     seen = set() if seen is None else seen
     if config in seen:
         return []
@@ -73,10 +74,21 @@ def corners_of(config, seen=None):
     except tomllib.TOMLDecodeError as error:
         raise Missing(f"{config} is not TOML ({error})") from None
     included = data.get("include", [])
-    corners = []
+    entries = []
     for name in [included] if isinstance(included, str) else included:
-        corners += corners_of(Path(name), seen)
-    return corners + data.get("corner", [])
+        entries += entries_of(Path(name), key, seen)
+    return entries + data.get(key, [])
+
+
+def corners_of(config):
+    return entries_of(config, "corner")
+
+
+def views_of(config):
+    drawn = sorted(cell["name"] for cell in entries_of(config, "cell") if cell.get("layout"))
+    if not drawn:
+        return "on the schematic netlists"
+    return f"with {', '.join(drawn)} extracted from its layout and every other block as a schematic"
 
 
 def git(*arguments):
@@ -93,6 +105,8 @@ def source_of(report):
     commit = commit.decode().strip()
     changed = []
     for name, digest in sorted(report.get("inputs", {}).items()):
+        if name.startswith("build/"):  # made by make from committed sources
+            continue
         committed = git("show", f"HEAD:{name}")
         if committed is None or hashlib.sha256(committed).hexdigest() != digest:
             changed.append(name)
@@ -141,12 +155,11 @@ def write(args):
     if not corners:
         raise Missing(f"{args.config} and its includes name no corner")
     date = datetime.datetime.fromtimestamp((args.run / "report.json").stat().st_mtime, datetime.timezone.utc).date()
-    netlists = sorted({entry["netlist"] for entry in values}) or ["no"]
     text = [
         "# Crossings of the ranges",
         "",
         f"We ran `signoff run {args.config}` (configuration {report.get('name', 'crossings')}) on {date.isoformat()}, "
-        f"{source_of(report)}, on the {' and '.join(netlists)} netlists. "
+        f"{source_of(report)}, {views_of(args.config)}. "
         "It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. "
         "Rows that name their corners run at those alone, and every other row runs at all eleven. "
         "The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.",

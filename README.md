@@ -94,7 +94,7 @@ Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hyst
 | brownout_hold (V) | at most 0.2 | schematic | 6.01e-06 | 1.04e-05 | 4.34e-06 |
 |  |  | extracted | 6.05e-06 | 1.05e-05 | 4.32e-06 |
 
-Every row is met with the core extracted except model_agreement, whose model is not built yet. The stretch row vth_drift reads 15.4 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show.
+Every row is met with the core extracted. model_agreement was not run here because these runs predate the model bench, and its figures are in the Model section below. The stretch row vth_drift reads 15.4 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show.
 
 The row on the core alone comes from `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit) and `signoff sim signoff/disloc_core.toml ratios --schematic`, 20 samples at each corner, on the same commit:
 
@@ -118,9 +118,29 @@ The extracted run prints listed figures that no row judges:
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last results, in doc/crossings.md, were run on the schematic before the core was drawn.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last run, in doc/crossings.md, was made with the core extracted on commit 3191ad0, before the model bench existed, and met every other row at all eleven corners.
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending.
+
+## Model
+
+model/disloc.va is a continuous Verilog-A view of the macro with the macro's ports (vdd, vss, trim4 to trim0, vok), so it drops in for `disloc` in a chip-level deck. OpenVAF compiles it (`make model`, build/model/disloc.osdi). From the trim pins and its own output state it computes
+
+VDD_TH = N · [V_F + ((R1 + R_th)/R2) · n_F · V_T · ln 8] + V_off
+
+where N and (R1 + R_th)/R2 follow the code from the core's segment resistances, V_F falls linearly with temperature from its value at the corner, and V_T is the simulator's. The output state shorts the hysteresis segment and brings in its twin, so the falling threshold comes from continuous positive feedback of `vok` into N, with no event. V_off is the supply beyond the current balance at which `d` reaches the buffer's trip level, one value in lockout and one released, because the buffer switches only once `d` has climbed to about 2 V (doc/failures.md). Below v_hold (2.0 V) `vok` is held low, as the macro's hold does.
+
+The `model` bench (`python3 -m disloc_model bench`, a command bench of signoff/disloc.toml) fits the parameters at each corner from block simulations on the same netlists: V_F, its slope and the crossing current of the two composite diodes at 0, 27 and 85 C (n_F from I_c R2), every segment of the extracted core from a forced current, the buffer's trip level of `d` on the buffer alone, and the supply at which `d` of the core and the sense reaches it, with the core's ports tied as the switches tie them at code 00000. It writes model.params, runs the slow triangle of the `threshold` bench on the model and on the transistors, and prints the magnitude of the rising-threshold difference as vth_error_mv. It also prints the difference on the falling threshold and, at the code the trim procedure picks for the part, on the rising threshold at 0 and 85 C.
+
+Figures from `signoff sim signoff/disloc.toml model` (core extracted, no mismatch) on the tree of the commit that added the model bench:
+
+| corner | V_F (V) | V_F slope (mV/K) | n_F | V_off rising, falling (mV) | model rising (V) | transistors rising (V) | vth_error_mv (limit 10) | falling error (mV) | trimmed error at 0 and 85 C (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.3444 | -3.472 | 1.0153 | 9.5, 9.7 | 2.9906 | 2.9924 | 1.78 | 11.7 | 1.61, 1.51 (code +0) |
+| ss_cold | 1.4495 | -3.494 | 1.0165 | 10.1, 11.4 | 3.0092 | 3.0114 | 2.19 | 11.5 | 1.88, 0.58 (code -1) |
+| ff_hot | 1.1341 | -3.446 | 1.0141 | 9.4, 10.6 | 2.9723 | 2.9743 | 1.94 | 13.4 | 1.36, 2.45 (code +1) |
+
+The falling threshold of the model sits 11 to 13 mV above the transistors'. Only the rising threshold has a row, and the cause is not known yet. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by 31 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails (29.3 mV at tt).
 
 ## Commands
 
@@ -131,6 +151,7 @@ make            # thresholds, hysteresis and quiescent current at tt, extracted 
 make layout     # the drawn core, build/layout/disloc_core.gds
 make netlists   # the simulated netlists of the core, schematic and extracted
 make layout-png # doc/layout.png
+make model      # the Verilog-A model, build/model/disloc.osdi
 make test       # the Python tests, then signoff run on signoff/disloc.toml and signoff/disloc_core.toml
 make crossings  # signoff run signoff/crossings.toml, then doc/crossings.md (outside CI)
 ```

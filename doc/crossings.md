@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit cd041b2, on the schematic netlists. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
+We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-25, on commit 3191ad0, with disloc_core extracted from its layout and every other block as a schematic. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
 
 | corner | process | resistors and capacitors | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -22,17 +22,17 @@ The table is signoff's own, with failures included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rising threshold at trim code 00000, before trim, mean and 3 sigma of mismatch | at least 2.75, at most 3.25 | 2.9004 | V | ff_hot, 3sigma of 16 samples | 2.9004 | 3.0988 | met on the schematic |
-| rising threshold after the trim procedure at 27 C, every value printed from 0 C to 85 C, every sample | at least 2.955, at most 3.045 | 2.9799 | V | ss_cold sample 8 | 2.9799 | 3.0098 | met on the schematic |
-| rising less falling threshold at trim code 00000, mean and 3 sigma of mismatch | at least 0.07, at most 0.13 | 0.11021 | V | ff_hot, 3sigma of 16 samples | 0.10094 | 0.11021 | met on the schematic |
-| supply current at 3.6 V, averaged over a settled transient window | at most 2 | 0.88356 | uA | tt | 0.88356 | 0.88356 | met on the schematic |
-| highest output level while VDD rises from 1.2 V to 25 mV below the rising threshold, on a 1 ms ramp from 0 V to the corner supply | at most 0.2 | 1.4827e-07 | V | fs_hot | 5.4623e-08 | 1.4827e-07 | met on the schematic |
-| from the midpoint of a 100 mV supply step centred on either threshold to the output crossing half supply, both directions printed | at most 50 | 38.189 | us | ss_cold | 24.273 | 38.189 | met on the schematic |
+| rising threshold at trim code 00000, before trim, mean and 3 sigma of mismatch | at least 2.75, at most 3.25 | 3.1199 | V | ss_cold, 3sigma of 16 samples | 2.8942 | 3.1199 | met on the schematic |
+| rising threshold after the trim procedure at 27 C, every value printed from 0 C to 85 C, every sample | at least 2.955, at most 3.045 | 2.9819 | V | ss_cold sample 2 | 2.9819 | 3.0082 | met on the schematic |
+| rising less falling threshold at trim code 00000, mean and 3 sigma of mismatch | at least 0.07, at most 0.13 | 0.11074 | V | ff_hot, 3sigma of 16 samples | 0.10213 | 0.11074 | met on the schematic |
+| supply current at 3.6 V, averaged over a settled transient window | at most 2 | 0.8854 | uA | tt | 0.8854 | 0.8854 | met on the schematic |
+| highest output level while VDD rises from 1.2 V to 25 mV below the rising threshold, on a 1 ms ramp from 0 V to the corner supply | at most 0.2 | 1.4802e-07 | V | fs_hot | 5.4637e-08 | 1.4802e-07 | met on the schematic |
+| from the midpoint of a 100 mV supply step centred on either threshold to the output crossing half supply, both directions printed | at most 50 | 37.777 | us | ss_cold | 24.288 | 37.777 | met on the schematic |
 | magnitude of the model's rising threshold less the transistors' with the core extracted, model parameters taken at the same corner | at most 10 |  | mV |  |  |  | not measured |
-| highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 23.715 | mV | ss_cold sample 8 | 0.187 | 23.715 | missed on the schematic (stretch) |
+| highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 15.433 | mV | ss_cold sample 2 | 0.72 | 15.433 | missed on the schematic (stretch) |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| highest output level after a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold | at most 0.2 | 1.8199e-05 | V | fs_cold | 1.8878e-06 | 1.8199e-05 | met on the schematic |
+| highest output level after a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold | at most 0.2 | 1.8271e-05 | V | fs_cold | 1.8143e-06 | 1.8271e-05 | met on the schematic |
 
 ## Figures by corner
 
@@ -40,16 +40,16 @@ Every value that the run judged, by corner. Mismatch rows give the range over th
 
 | row | unit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | ss_lowres_cold | ff_highres_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vth_rise | V | 2.9166 to 3.0781 | 2.934 to 3.0988 | 2.9004 to 3.0588 |  |  |  |  |  |  |  |  |
-| vth_trimmed | V | 2.9858 to 3.009 | 2.9799 to 3.008 | 2.99 to 3.0098 |  |  |  |  |  |  |  |  |
-| hysteresis | V | 0.10155 to 0.1092 | 0.10094 to 0.10903 | 0.1031 to 0.11021 |  |  |  |  |  |  |  |  |
-| iq | uA | 0.88356 |  |  |  |  |  |  |  |  |  |  |
-| lockout_hold | V | 7.0244e-08 | 1.0069e-07 | 8.4386e-08 | 6.2278e-08 | 5.4623e-08 | 1.0014e-07 | 8.4328e-08 | 6.1178e-08 | 7.5923e-08 | 1.2212e-07 | 1.4827e-07 |
-| response | us | 29.42 to 33.638 | 34.153 to 38.189 | 24.378 to 30.348 | 34.153 to 38.189 | 24.273 to 30.348 | 26.199 to 30.831 | 31.991 to 38.005 | 29.94 to 32.97 | 28.621 to 33.699 | 29.614 to 34.937 | 27.998 to 36.11 |
-| vth_drift | mV | 1.835 to 20.747 | 4.877 to 23.715 | 0.187 to 17.415 |  |  |  |  |  |  |  |  |
+| vth_rise | V | 2.9095 to 3.0988 | 2.9271 to 3.1199 | 2.8942 to 3.0783 |  |  |  |  |  |  |  |  |
+| vth_trimmed | V | 2.9869 to 3.007 | 2.9819 to 3.0065 | 2.9869 to 3.0082 |  |  |  |  |  |  |  |  |
+| hysteresis | V | 0.10245 to 0.10998 | 0.10213 to 0.10923 | 0.10415 to 0.11074 |  |  |  |  |  |  |  |  |
+| iq | uA | 0.8854 |  |  |  |  |  |  |  |  |  |  |
+| lockout_hold | V | 7.0302e-08 | 1.0131e-07 | 8.4652e-08 | 6.2575e-08 | 5.4637e-08 | 1.0004e-07 | 8.4117e-08 | 6.1514e-08 | 7.5973e-08 | 1.2204e-07 | 1.4802e-07 |
+| response | us | 29.476 to 33.246 | 34.054 to 37.777 | 24.389 to 30.075 | 34.054 to 37.777 | 24.288 to 30.075 | 26.201 to 30.528 | 31.904 to 37.643 | 29.901 to 32.702 | 28.523 to 33.355 | 29.59 to 34.654 | 27.961 to 35.777 |
+| vth_drift | mV | 3.012 to 12.211 | 5.738 to 15.433 | 0.72 to 8.846 |  |  |  |  |  |  |  |  |
 | function_typical |  | 0 |  |  |  |  |  |  |  |  |  |  |
 | function |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| brownout_hold | V | 2.4983e-06 to 6.0073e-06 | 2.986e-06 to 1.0417e-05 | 2.3289e-06 to 4.3098e-06 | 2.999e-06 to 1.0369e-05 | 2.3236e-06 to 4.309e-06 | 2.9724e-06 to 1.0435e-05 | 2.333e-06 to 4.293e-06 | 1.8878e-06 to 3.4925e-06 | 2.2516e-06 to 3.9455e-06 | 3.4947e-06 to 1.8199e-05 | 3.6381e-06 to 1.0007e-05 |
+| brownout_hold | V | 2.4966e-06 to 6.0493e-06 | 3.0153e-06 to 1.0501e-05 | 2.3212e-06 to 4.3191e-06 | 2.9962e-06 to 1.0523e-05 | 2.2921e-06 to 4.2986e-06 | 2.998e-06 to 1.0527e-05 | 2.3109e-06 to 4.3604e-06 | 1.8143e-06 to 3.5209e-06 | 2.2477e-06 to 3.9994e-06 | 3.4759e-06 to 1.8271e-05 | 3.6656e-06 to 1.0027e-05 |
 
 ## Verdict
 

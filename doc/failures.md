@@ -117,3 +117,21 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen in `signoff sim signoff/disloc.toml threshold --corner tt --samples 0` on the unit schematic: the rising threshold moved from 2.9996 V to 2.9920 V.
 - Cause: R_bot, R_t and R1 are whole numbers of 187.21 um units with one short remainder each, so N fell by 0.33 % and (R1 + R_th)/R2 rose by 0.2 % against the single-segment values.
 - Fix: none needed. The untrimmed window is 3.00 V ±250 mV and trim takes out the offset. The twins were recomputed as 0.637 of their segments, heads included, the new least-squares slope of R_th against the top resistance, so R1 + R_th stays within 0.1 % from code 10000 to 01111.
+
+## Model threshold under the transistors with the bare equation
+
+- Seen in a scratch deck of model/disloc.va at tt with V_F, n_F and the resistor ratios of the core alone: the rising threshold read 2.9797 V against 2.9924 V for the transistors, and the falling one 2.8930 V against 2.8868 V.
+- Cause: the equation gives the supply at which the currents balance at `d`. A static sweep of the macro at tt shows `d` at 1.0 V at 2.956 V and 1.5 V at 2.976 V, and the buffer switches only when `d` reaches about 2.03 V, near 2.992 V.
+- Fix: the model adds a decision offset at vdd, one in lockout and one released. The model bench takes the buffer's trip level of `d` from the buffer alone, and the supply at which `d` of the core and the sense reaches it from a static sweep of those two blocks, with the core's ports tied as the switches tie them at code 00000.
+
+## Model threshold lowered by its own decision width
+
+- Seen in the model bench at tt: with a 1 mV decision width the model switched 3.3 mV under its own vth.
+- Cause: the output state feeds back into N by about 94 mV per unit of state, so the loop gain passes 1 once the supply is within about 2.4 widths of vth, and the model snaps early.
+- Fix: the width is 0.1 mV, which leaves about 0.3 mV.
+
+## Decision offset absorbed a switch fault
+
+- Seen with the planted twin switch fault (tests/faults/twin_switch_sense.patch) on the first model bench: the offset was measured through disloc_switch, so the shorted twin moved the offset with the transistors' threshold, and the model still agreed.
+- Cause: an offset fitted on the blocks that carry the fault follows the fault.
+- Fix: the static sweep ties the core's ports as the switches should, so the switches stay outside the offset. The same fault then gives a model error of 29.3 mV at tt (`signoff sim signoff/disloc.toml model --corner tt` on a patched copy), against 1.8 mV without it.
