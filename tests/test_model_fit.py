@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 
 import pytest
 
@@ -72,3 +75,12 @@ def test_figures_reads_named_lines_once():
 def test_figures_refuses_garbled_output(text, message):
     with pytest.raises(FitError, match=message):
         figures(text, ["vf_0", "ic_0"])
+
+
+def test_bench_needs_its_environment():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "disloc_model", "bench"], capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "disloc_model"], capture_output=True, text=True, env=environment)
+    assert done.returncode == 2 and "usage" in done.stderr

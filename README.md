@@ -132,7 +132,7 @@ where N and (R1 + R_th)/R2 follow the code from the core's segment resistances, 
 
 The `model` bench (`python3 -m disloc_model bench`, a command bench of signoff/disloc.toml) fits the parameters at each corner from block simulations on the same netlists: V_F, its slope and the crossing current of the two composite diodes at 0, 27 and 85 C (n_F from I_c R2), every segment of the extracted core from a forced current, the buffer's trip level of `d` on the buffer alone, and the supply at which `d` of the core and the sense reaches it, with the core's ports tied as the switches tie them at code 00000. It writes model.params, runs the slow triangle of the `threshold` bench on the model and on the transistors, and prints the magnitude of the rising-threshold difference as vth_error_mv. It also prints the difference on the falling threshold and, at the code the trim procedure picks for the part, on the rising threshold at 0 and 85 C.
 
-Figures from `signoff sim signoff/disloc.toml model` (core extracted, no mismatch) on the tree of the commit that added the model bench:
+Figures from `signoff sim signoff/disloc.toml model` (core extracted, no mismatch), run on the working tree that became commit fbb4601:
 
 | corner | V_F (V) | V_F slope (mV/K) | n_F | V_off rising, falling (mV) | model rising (V) | transistors rising (V) | vth_error_mv (limit 10) | falling error (mV) | trimmed error at 0 and 85 C (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
