@@ -140,7 +140,7 @@ Figures from `signoff sim signoff/disloc.toml model` (core extracted, no mismatc
 | ss_cold | 1.4495 | -3.494 | 1.0165 | 10.1, 11.4 | 3.0092 | 3.0114 | 2.19 | 11.5 | 1.88, 0.58 (code -1) |
 | ff_hot | 1.1341 | -3.446 | 1.0141 | 9.4, 10.6 | 2.9723 | 2.9743 | 1.94 | 13.4 | 1.36, 2.45 (code +1) |
 
-The falling threshold of the model sits 11 to 13 mV above the transistors'. Only the rising threshold has a row, and the cause is not known yet. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by 31 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails (29.3 mV at tt).
+`signoff sim signoff/crossings.toml model` on the same tree met the row at all eleven corners of the crossings configuration, worst 5.3 mV at fs_cold (slow NMOS, fast PMOS, 0 C), against 1.8 mV at tt. The falling threshold of the model sits 10 to 15 mV above the transistors' at those corners. Only the rising threshold has a row, and the cause is not known yet. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by 31 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails (29.3 mV at tt).
 
 ## Commands
 
