@@ -17,6 +17,7 @@ V_HOLD = 2.0  # V, within the hold's release range of 1.5 to 2.4 V
 CORE = "xcore vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core"
 FOLLOWER = "sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6"  # MN1 and MN3 of disloc_sense
 TOP = "circuits/disloc.spice"
+THRESHOLD = "benches/threshold.sp"
 
 
 def run(folder, stem, body, names):
@@ -104,19 +105,14 @@ def sense_static(header, netlist, edge, d_trip, guess):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def triangle(header, cells, top, temp, corner_vdd, model_card=""):
-    """The threshold bench's slow triangle at code 00000, on the transistors or on the model."""
-    lines = [f"Disloc model: thresholds\n.include \"{header}\"\n.include \"{cells}\"", model_card,
-             f".include \"{top}\"",
-             "xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc",
-             f"vsource supply 0 pwl(0 0 10u 0 1m 2.6 426m 3.45 427m {corner_vdd:g} 428m {corner_vdd:g} 429m 3.45 854m 2.6)",
-             "rsource supply vdd 10", "vground vss 0 0", *(f"rtrim{bit} trim{bit} vss 1k" for bit in range(5)),
-             "cload vok vss 1p", ".control", f"option temp={temp:g}", "save v(vdd) v(vok)",
-             "tran 100u 854m 0 200u uic", "let above = v(vok) - 0.5*v(vdd)",
-             "meas tran time_rise when above=0 rise=1 td=1m", "meas tran time_fall when above=0 fall=last td=429m",
-             "meas tran m_rise find v(vdd) at=time_rise", "meas tran m_fall find v(vdd) at=time_fall",
-             "let vth_rise = m_rise", "let vth_fall = m_fall", "print vth_rise vth_fall"]
-    return "\n".join(lines + [".endc", ".end", ""])
+def threshold_deck(header, cells, top):
+    """benches/threshold.sp, the deck behind the rows, on the given top: the transistors' or the model's."""
+    text = Path(THRESHOLD).read_text()
+    lines = text.splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT/circuits/disloc.spice", str(top)).replace("$ROOT", str(Path.cwd()))
+    if str(top) not in body:
+        raise FitError(f"{THRESHOLD} no longer includes circuits/disloc.spice")
+    return f"{lines[0]}\n.include \"{header}\"\n.include \"{cells}\"\n{body}\n"
 
 
 def model_top(folder, card):
@@ -158,15 +154,15 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv != ["bench"]:
         print("usage: python3 -m disloc_model bench (under signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST, "
-              "SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD set)", file=sys.stderr)
+              "SIGNOFF_DIR and SIGNOFF_TEMP set)", file=sys.stderr)
         return 2
     try:
-        values = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "TEMP", "VDD")}
+        values = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "TEMP")}
         if missing := [name for name, value in values.items() if not value]:
             raise FitError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
-        folder, corner_temp, corner_vdd = Path(values["DIR"]), float(values["TEMP"]), float(values["VDD"])
+        folder, corner_temp = Path(values["DIR"]), float(values["TEMP"])
         header, netlist = values["HEADER"], values["NETLIST"]
-        for path in (header, netlist, TOP):
+        for path in (header, netlist, TOP, THRESHOLD):
             if not Path(path).is_file():
                 raise FitError(f"{path} does not exist")
 
@@ -176,14 +172,14 @@ def main(argv=None):
         top = model_top(folder, card)
 
         # THRESHOLDS AT CODE 00000
-        names = ["vth_rise", "vth_fall"]
-        model = run(folder, "model_threshold", triangle(header, netlist, top, corner_temp, corner_vdd), names)
-        transistors = run(folder, "threshold", triangle(header, netlist, Path(TOP).resolve(), corner_temp, corner_vdd), names)
+        names = ["vth_rise_v", "vth_fall_v"]
+        model = run(folder, "model_threshold", threshold_deck(header, netlist, top), names)
+        transistors = run(folder, "threshold", threshold_deck(header, netlist, Path(TOP).resolve()), names)
 
         # TRIMMED THRESHOLDS AT 0 AND 85 C
         ladder = read_ladder("circuits/disloc_core.spice")
-        code, predicted, _ = pick_code(transistors["vth_rise"], ladder.ratios(procedure.PTAT_SHARE), procedure.TARGET)
-        requests = [(f"trimmed_{temp:g}c", code, temp, procedure._window(predicted)) for temp in (0.0, 85.0)]
+        code, predicted, _ = pick_code(transistors["vth_rise_v"], ladder.ratios(procedure.PTAT_SHARE), procedure.TARGET)
+        requests = [(f"trimmed_{temp:g}c", code, temp, procedure.window(predicted)) for temp in (0.0, 85.0)]
         trimmed = {}
         for label, cells_top in (("model", top), ("transistors", Path(TOP).resolve())):
             setup = procedure.Setup(folder, header, netlist, cells_top, ladder)
@@ -199,10 +195,10 @@ def main(argv=None):
     print(f"ratio_n = {parameters.ratio_n():.6f}")
     print(f"v_off_rise_mv = {parameters.v_off_rise * 1e3:.3f}")
     print(f"v_off_fall_mv = {parameters.v_off_fall * 1e3:.3f}")
-    print(f"vth_rise_model_v = {model['vth_rise']:.6f}")
-    print(f"vth_rise_transistors_v = {transistors['vth_rise']:.6f}")
-    print(f"vth_error_mv = {abs(model['vth_rise'] - transistors['vth_rise']) * 1e3:.3f}")
-    print(f"vth_fall_error_mv = {abs(model['vth_fall'] - transistors['vth_fall']) * 1e3:.3f}")
+    print(f"vth_rise_model_v = {model['vth_rise_v']:.6f}")
+    print(f"vth_rise_transistors_v = {transistors['vth_rise_v']:.6f}")
+    print(f"vth_error_mv = {abs(model['vth_rise_v'] - transistors['vth_rise_v']) * 1e3:.3f}")
+    print(f"vth_fall_error_mv = {abs(model['vth_fall_v'] - transistors['vth_fall_v']) * 1e3:.3f}")
     print(f"trim_code = {code:d}")
     for temp in (0, 85):
         name = f"trimmed_{temp}c"

@@ -56,7 +56,7 @@ class Result:
         return rows
 
 
-def _window(predicted):
+def window(predicted):
     low = max(WIDE_WINDOW[0], predicted - BELOW_PREDICTION)
     high = min(WIDE_WINDOW[1], predicted + ABOVE_PREDICTION)
     return (low, high) if high - low > OVERLAP else WIDE_WINDOW
@@ -100,10 +100,10 @@ def run(setup, target=TARGET, warn=None):
              f"so the end code {pattern(code)} ({code:+d}) is taken")
 
     # CHECK AND TEMPERATURE SWEEP
-    requests = [(f"trimmed_{temp:g}c", code, temp, _window(predicted)) for temp in TEMPERATURES]
+    requests = [(f"trimmed_{temp:g}c", code, temp, window(predicted)) for temp in TEMPERATURES]
     for label, listed in LISTED_CODES:
         guess = vth_untrimmed * ratios[listed]
-        requests += [(f"code_{label}_{temp:g}c", listed, temp, _window(guess)) for temp in TEMPERATURES]
+        requests += [(f"code_{label}_{temp:g}c", listed, temp, window(guess)) for temp in TEMPERATURES]
     found = thresholds(setup, "trim_checks", requests)
 
     trimmed = {temp: found[f"trimmed_{temp:g}c"] for temp in TEMPERATURES}
