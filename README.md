@@ -156,7 +156,7 @@ make test       # the Python tests, then signoff run on signoff/disloc.toml and 
 make crossings  # signoff run signoff/crossings.toml, then doc/crossings.md (outside CI)
 ```
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit 1e736f1 with an empty HOME it passed 141 tests and ended SIGNOFF PASS on both configurations, with model_agreement at 1.78, 2.19 and 1.94 mV at tt, ss_cold and ff_hot, in 20 min 15 s.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit 9c5669e with an empty HOME it passed 141 tests and ended SIGNOFF PASS on both configurations, with model_agreement at 1.78, 2.19 and 1.94 mV at tt, ss_cold and ff_hot, in 18 min 38 s.
 
 ## Trim procedure
 
