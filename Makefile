@@ -2,7 +2,7 @@ CONFIG := signoff/disloc.toml
 PYTHON ?= python3
 CROSSINGS_JOBS ?= 2
 
-.PHONY: typical test pytest signoff crossings layout netlists model layout-png clean
+.PHONY: typical test pytest signoff crossings sweeps datasheet-plots layout netlists model layout-png clean
 
 # Thresholds, hysteresis and quiescent current at the typical corner, extracted core, no mismatch
 typical: netlists model
@@ -24,6 +24,31 @@ crossings: netlists model
 	mkdir -p build
 	signoff run signoff/crossings.toml -j $(CROSSINGS_JOBS) 2>&1 | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py
+
+# Datasheet sweeps and the longer mismatch run, outside CI
+# A point or sample that fails is listed in doc/sweeps.md, so signoff's exit status is not taken.
+SWEEPS := build/sweeps
+SWEEP_JOBS ?= 3
+THRESHOLD_SAMPLES ?= 64
+TRIM_SAMPLES ?= 24
+
+sweeps: netlists model
+	rm -rf $(SWEEPS)
+	mkdir -p $(SWEEPS)
+	git describe --always --dirty > $(SWEEPS)/commit
+	-DISLOC_SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/sweeps.toml sweep_temperature \
+		--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(SWEEPS)/temperature > $(SWEEPS)/temperature.log 2>&1
+	-DISLOC_SWEEP_JOBS=$(SWEEP_JOBS) signoff sim signoff/sweeps.toml sweep_codes supply waves \
+		--corner tt --samples 0 -j 3 --out $(SWEEPS)/tt > $(SWEEPS)/tt.log 2>&1
+	-signoff sim $(CONFIG) threshold --corner tt,ss_cold,ff_hot --samples $(THRESHOLD_SAMPLES) -j $(SWEEP_JOBS) \
+		--out $(SWEEPS)/mismatch_threshold > $(SWEEPS)/mismatch_threshold.log 2>&1
+	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples $(TRIM_SAMPLES) -j $(SWEEP_JOBS) \
+		--out $(SWEEPS)/mismatch_trim > $(SWEEPS)/mismatch_trim.log 2>&1
+	$(PYTHON) scripts/sweeps_table.py
+
+# Datasheet curves from the sweeps' run folders (needs matplotlib)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 # Drawn core, from the kit's generators in Magic
 # Magic still exits 0 after an error in the script, so the old GDS is removed first and looked for after.

@@ -1,5 +1,7 @@
 import sys
 
-from .bench import main
+from . import bench, sweep
 
-sys.exit(main())
+if sys.argv[1:2] == ["sweep"]:
+    sys.exit(sweep.main(sys.argv[2:]))
+sys.exit(bench.main())
