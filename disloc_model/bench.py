@@ -197,10 +197,14 @@ def main(argv=None):
     print(f"v_off_fall_mv = {parameters.v_off_fall * 1e3:.3f}")
     print(f"vth_rise_model_v = {model['vth_rise_v']:.6f}")
     print(f"vth_rise_transistors_v = {transistors['vth_rise_v']:.6f}")
+    print(f"vth_fall_model_v = {model['vth_fall_v']:.6f}")
+    print(f"vth_fall_transistors_v = {transistors['vth_fall_v']:.6f}")
+    print(f"hysteresis_model_v = {model['vth_rise_v'] - model['vth_fall_v']:.6f}")
     print(f"vth_error_mv = {abs(model['vth_rise_v'] - transistors['vth_rise_v']) * 1e3:.3f}")
     print(f"vth_fall_error_mv = {abs(model['vth_fall_v'] - transistors['vth_fall_v']) * 1e3:.3f}")
     print(f"trim_code = {code:d}")
     for temp in (0, 85):
         name = f"trimmed_{temp}c"
+        print(f"vth_trimmed_model_{temp}c_v = {trimmed['model'][name]:.6f}")
         print(f"vth_trimmed_error_{temp}c_mv = {abs(trimmed['model'][name] - trimmed['transistors'][name]) * 1e3:.3f}")
     return 0

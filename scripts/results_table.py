@@ -1,11 +1,22 @@
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-VIEWS = ("schematic", "extracted")
+VIEWS = ("schematic", "extracted", "model")
+
+# Figures of the model bench that stand for a row in the model view, and how they combine
+MODEL_ROWS = {
+    "vth_rise": (("vth_rise_model_v",), list),
+    "hysteresis": (("hysteresis_model_v",), list),
+    "vth_trimmed": (("vth_trimmed_model_0c_v", "vth_trimmed_model_85c_v"), list),
+    "vth_drift": (("vth_trimmed_model_0c_v", "vth_trimmed_model_85c_v"), lambda values: [abs(values[1] - values[0]) * 1e3]),
+    "model_agreement": (("vth_error_mv",), list),
+}
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
 
 class Missing(Exception):
@@ -40,6 +51,23 @@ def read_values(path):
     return values
 
 
+def read_model(folder):
+    """The model bench's figures in a signoff run folder, as rows."""
+    values = defaultdict(list)
+    for corner in CORNERS:
+        log = Path(folder) / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            continue
+        printed = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+        for row, (names, combine) in MODEL_ROWS.items():
+            if missing := [name for name in names if name not in printed]:
+                raise Missing(f"{log} printed no {', '.join(missing)}")
+            values[row, corner] = combine([printed[name] for name in names])
+    if not values:
+        raise Missing(f"{folder} holds no model bench logs")
+    return values
+
+
 def cell(spec, figures):
     """The worst figure against a lone bound, else the range. A 3 sigma row gives its two bounds."""
     if not figures:
@@ -57,13 +85,13 @@ def limit(spec):
 
 def main(arguments):
     if len(arguments) < 3 or len(arguments) % 2 == 0:
-        sys.exit("usage: results_table.py CONFIG[,CONFIG] VIEW VALUES.csv [VIEW VALUES.csv ...]")
+        sys.exit("usage: results_table.py CONFIG[,CONFIG] VIEW VALUES.csv [VIEW VALUES.csv ...], where the model view takes a run folder")
     rows = rows_of(arguments[0].split(","))
     runs = []
     for view, path in zip(arguments[1::2], arguments[2::2]):
         if view not in VIEWS:
             sys.exit(f"results_table: view {view} is not one of {', '.join(VIEWS)}")
-        runs.append((view, read_values(path)))
+        runs.append((view, read_model(path) if view == "model" else read_values(path)))
 
     print("| row | limit | netlist | " + " | ".join(CORNERS) + " |")
     print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " |")
@@ -73,7 +101,7 @@ def main(arguments):
         for index, (view, values) in enumerate(runs):
             cells = [cell(spec, values.get((name, corner), [])) for corner in CORNERS]
             if not any(cells):
-                cells = ["not run"] * len(CORNERS)
+                cells = ["not modelled" if view == "model" else "not run"] * len(CORNERS)
             print(f"| {label if index == 0 else ''} | {limit(spec) if index == 0 else ''} | {view} | " + " | ".join(cells) + " |")
 
 
