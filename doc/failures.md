@@ -98,7 +98,10 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen in the review of the hold as built (R16): while the hold is engaged, each 0.42/4 pull-down sinks 4.5 to 8.1 uA from a trim pin driven high at 2.0 V, about 27 uA at code 01111 at tt.
 - Cause: the pull-downs are sized to empty a floating pin quickly, and their gate is the hold node, near vdd while engaged.
-- Trial: three 0.42/20 in series cut the current to under 1 uA per pin at 2.4 V (ff, 0 C), but their 126 um2 of gate on the hold node moved the hold's release at ss_cold from 2.27 V to 1.34 V on the 1 ms ramp, so the trial was taken out. The item is listed in signoff/pending.
+- Trial: three 0.42/20 in series cut the current to under 1 uA per pin at 2.4 V (ff, 0 C), but their 126 um2 of gate on the hold node moved the hold's release at ss_cold from 2.27 V to 1.34 V on the 1 ms ramp, so the trial was taken out.
+- Trial: a 0.42/1 NMOS gated by the pin's inverse `t*n` in series with each pull-down. On a 10 us ramp at tt an open pin rose to 1.72 V and sat at its trip until the hold let go, because `t*n` carries the switch gates and lags a fast ramp, so the pull-down was off while the ramp coupled the pin up.
+- Trial: the same series device driven by a small inverter of its own (0.42/0.5 over 0.42/8, then 1/0.5 over 0.42/16). Its output still lagged at the cold corners, and on the 10 us ramp `t*n` came within 16 mV (sf, 0 C) and 0.16 V of half supply.
+- Fix: the series NMOS `xhg*` (1/0.5) is driven by its own inverter `t*g` with a wide PMOS (2/0.5), which keeps up with a 10 us ramp, and a 0.42/20 NMOS, which puts its trip above that of `t*n` and holds the pin towards vss with its gate. `xhk*` keeps its size, so the hold sees the same load and its release on the 1 ms ramp moved by under 0.1 mV. A pin driven high now draws 11 to 273 pA at the eleven corners, against 1.35 to 6.58 uA before (`pins` bench, row pin_current), and open pins rise to at most 0.33 V on 10 us, 1 ms and 100 ms ramps (a scratch deck at the eleven corners, outside CI).
 
 ## Hold not re-engaged on a fast brown-out
 

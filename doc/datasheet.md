@@ -1,0 +1,91 @@
+# Disloc datasheet
+
+Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about @HYST@ mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws @IQ@ uA at 3.6 V and needs no bandgap, comparator or clock.
+
+- Rising threshold 3.00 V after trim, @TRIM_LOW@ V to @TRIM_HIGH@ V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis @HYST_LOW@ to @HYST_HIGH@ mV
+- @IQ@ uA at 3.6 V, @IQ_MAX@ uA at most from 0 to 4.4 V outside the output edges
+- Output held in lockout from 0.1 V up, including fast ramps and brown-outs
+- Supply 0 to 4.4 V, temperature 0 to 85 C
+- Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
+
+## Pins
+
+| pin | direction | description |
+| --- | --- | --- |
+| vdd | supply | the cell, 0 to 4.4 V |
+| vss | ground | substrate and ground |
+| trim4..trim0 | input | static trim code in two's complement, trim4 the sign, at vdd or vss levels. 00000 is the untrimmed setting, and open pins read 00000. |
+| vok | output | high (vdd) above the threshold, low (vss) in lockout. Rated load 1 pF. |
+
+## Operation
+
+Two currents meet at one high-impedance node `d`. A supply-tracking current flows from a tap of the supply divider through R1 into a composite diode (an NMOS follower over a pnp_05v5 emitter), and a PMOS mirror copies it onto `d`. A PTAT current from a 1:8 pair of the same composite diodes over R2 pulls `d` down. The two are equal at
+
+VDD_TH = N · [V_F + ((R1 + R_th)/R2) · n_F · V_T · ln 8]
+
+where N is the divider ratio, R_th the divider's Thevenin resistance, V_F the composite diode's forward voltage and n_F the pnp emission coefficient. The PTAT term cancels the fall of V_F with temperature, and every resistor is res_xhigh_po, so only resistor ratios set the threshold. The buffer turns `d` into `vok` through a limited input stage and a Schmitt trigger.
+
+When `vok` goes high a switch shorts the hysteresis segment at the top of the divider. The tap rises, `d` snaps high, and the falling threshold lies below the rising one by the segment's share of N.
+
+The trim code switches segments of the top resistor in steps of 0.62 % of the threshold, from -16 to +15 steps. Every top segment has a twin in R1, switched the other way, so that R1 + R_th and the temperature null barely move with the code.
+
+Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in the buffer keeps `vok` low and clamps `d` until the supply passes 1.5 to 2.4 V, depending on the corner, which is always below the lowest falling threshold. A fall detector engages the hold again within microseconds when the supply drops fast.
+
+## Electrical characteristics
+
+Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, vok loaded with 1 pF, trim pins driven through 1 kOhm. Minimum and maximum cover the three corners of the sign-off (tt at 3.6 V and 27 C, ss with high resistors at 4.4 V and 0 C, ff with low resistors at 4.4 V and 85 C) and their mismatch samples, taken as mean minus and plus 3 sigma where the row says so. Typical is tt. The source column names the run and the view: extracted means `disloc_core` extracted from its layout, with the other blocks as schematics.
+
+@TABLE@
+
+## Typical characteristics
+
+Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (@SWEEPS_RUN@), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
+
+![rising and falling threshold against temperature](threshold_temperature.png)
+
+The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner, on the transistors (solid) and on the model (dashed).
+
+![rising threshold against trim code](threshold_codes.png)
+
+The rising threshold of every code at tt and 27 C.
+
+![supply current against supply](supply_current.png)
+
+The supply current on a 2 V/s ramp from 0 V to 4.4 V and back at tt. The spikes run off the scale where `vok` and the hold switch and their loads are charged.
+
+![power-up and brown-out](waves.png)
+
+A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us.
+
+## Trim procedure
+
+The threshold is trimmed once, at 27 C, with the part's own measurement.
+
+1. Drive all trim pins low (code 00000), ramp vdd from below 2.6 V to 3.45 V at about 2 V/s, and note the supply at which `vok` rises. This is the untrimmed threshold VTH0.
+2. Pick the code with `python3 -m disloc_trim codes --vth VTH0`, which lists every code's predicted threshold and picks the one nearest 3.000 V. The prediction is VTH0 · N(code)/N(00000) · (1 - p + p · S(code)/S(00000)) with N the divider ratio, S = R1 + R_th from the ladder's own resistor values, and p = 0.430 the PTAT share of the bracket. It depends only on resistor ratios, never on a fixed step in millivolts.
+3. Program the code, repeat the ramp of step 1 and record the trimmed threshold. The error before and after trim are both reported.
+
+A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 3.000 V, with a warning. The `trim` bench runs the same procedure in simulation on every mismatch sample.
+
+## Application notes
+
+Power-up. `vok` is held low from 0.1 V up on ramps from 10 us to 1 s, and the release comes at the rising threshold plus the response time (on a 1 ms ramp to 3.6 V at tt, `vok` rises at @RELEASE@ V). On a 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
+
+Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout).
+
+Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. @PIN_NOTE@
+
+Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. @NEAR_NOTE@
+
+Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.135 mV/K at vdd that silicon should not show. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with -1.47e-3/K applied by hand in the `core` bench, where the bracket's slope at vdd is then +0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
+
+## Layout
+
+![drawn core](layout.png)
+
+`disloc_core` (the pnp array and every resistor) is drawn from the PDK's device generators by layout/disloc_core.tcl, 180 by 308 um, with its ports as metal2 pads on the bottom edge. The long resistor units share one centroid, and the pnp array puts Q1 and Q2 in the centre row with Q3's eight units around them and dummies at the edge. The other three blocks are schematics in this release.
+
+## Model
+
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within @MODEL_ERR@ mV of the transistors' at the three corners. Its falling threshold @MODEL_FALL@.
