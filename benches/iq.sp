@@ -13,12 +13,17 @@ vmeteropen supply vddopen 0
 cloadopen vokopen vss 1p
 
 * SUPPLY
-* Three runs, one source each, chosen by fixed, slow and stairs: a 1 ms ramp to 3.6 V, a slow
-* ramp for the static rising threshold, and the staircase. Each stair is held for 8 ms after
-* a 50 us edge. Three stairs sit around the threshold vth found by the slow ramp.
+* Five runs, one source each, chosen by fixed, slow, stairs, falling and levels: a 1 ms ramp to
+* 3.6 V, a slow ramp for the static rising threshold, the staircase, a slow fall for the static
+* falling threshold, and three levels just above the falling threshold vfall. Each stair or level
+* is held for 8 ms after a 50 us edge. Three stairs sit around the threshold vth found by the
+* slow ramp.
 .param fixed = 1
 .param slow = 0
 .param stairs = 0
+.param falling = 0
+.param levels = 0
+.param vfall = 2.9
 .param vth = 3.0
 .param stair = 8m
 .param edge = 50u
@@ -36,7 +41,7 @@ cloadopen vokopen vss 1p
 .param s12 = 4.4
 vfixed fixedtop 0 pwl(0 0 10u 0 1m {3.6*fixed})
 vslow slowtop fixedtop pwl(0 0 10u 0 1m {2.6*slow} 426m {3.45*slow})
-vstairs source slowtop pwl(0 0 10u 0
+vstairs stairtop slowtop pwl(0 0 10u 0
 + {10u + edge} {stairs*s1} {10u + stair} {stairs*s1}
 + {10u + stair + edge} {stairs*s2} {10u + 2*stair} {stairs*s2}
 + {10u + 2*stair + edge} {stairs*s3} {10u + 3*stair} {stairs*s3}
@@ -49,6 +54,14 @@ vstairs source slowtop pwl(0 0 10u 0
 + {10u + 9*stair + edge} {stairs*s10} {10u + 10*stair} {stairs*s10}
 + {10u + 10*stair + edge} {stairs*s11} {10u + 11*stair} {stairs*s11}
 + {10u + 11*stair + edge} {stairs*s12} {10u + 12*stair} {stairs*s12})
+
+* The levels are reached from 3.45 V, above every rising threshold, on a 5 ms descent, so each
+* starts released.
+vfalling falltop stairtop pwl(0 0 10u 0 1m {3.45*falling} 5m {3.45*falling} 430m {2.6*falling})
+vlevels source falltop pwl(0 0 10u 0 1m {3.45*levels} 3m {3.45*levels}
++ 8m {levels*(vfall + 0.01)} {8m + stair} {levels*(vfall + 0.01)}
++ {8m + stair + edge} {levels*(vfall + 0.005)} {8m + 2*stair} {levels*(vfall + 0.005)}
++ {8m + 2*stair + edge} {levels*(vfall + 0.002)} {8m + 3*stair} {levels*(vfall + 0.002)})
 rsource source supply 10
 vground vss 0 0
 
@@ -140,5 +153,68 @@ if $?failed = 0
     end
   end
 end
+
+* STATIC FALLING THRESHOLD
+* The falling crossing is taken on a 2 V/s fall from a released state at 3.45 V.
+alterparam fixed = 0
+alterparam slow = 0
+alterparam stairs = 0
+alterparam falling = 1
+reset
+save v(vdd) v(vok)
+tran 250u 430m 0 500u uic
+let above = v(vok) - 0.5*v(vdd)
+let time_fall = -1
+meas tran time_fall when above=0 fall=last td=5m
+if time_fall lt 0
+  echo "ERROR: iq_above_falling_ua, vok never fell on the slow fall to 2.6 V"
+  quit 1
+end
+meas tran vth_fall find v(vdd) at=time_fall
+set falling_threshold = $&vth_fall
+echo "falling threshold at $falling_threshold V"
+
+* LEVELS ABOVE THE FALLING THRESHOLD
+* The levels lie 10, 5 and 2 mV above it in that order. Each is averaged over its last 2 ms,
+* and vok must stay high over that window, or the level is not a released state.
+alterparam falling = 0
+alterparam levels = 1
+alterparam vfall = $falling_threshold
+reset
+save i(vmeter) v(vdd) v(vok)
+tran 50u 32m 0 100u uic
+let highest = -1
+let index = 0
+while index lt 3
+  let level_end = 8e-3 + (index + 1)*8e-3
+  let level_last = level_end - 2e-3
+  let level_before = level_end - 4e-3
+  let current = -1
+  let current_before = -1
+  let level = -1
+  let vok_low = -1
+  meas tran current avg i(vmeter) from=$&level_last to=$&level_end
+  meas tran current_before avg i(vmeter) from=$&level_before to=$&level_last
+  meas tran level avg v(vdd) from=$&level_last to=$&level_end
+  meas tran vok_low min v(vok) from=$&level_last to=$&level_end
+  if current lt 0 or current_before lt 0 or level lt 0
+    echo "ERROR: iq_above_falling_ua, no average on level $&index"
+    quit 1
+  end
+  if vok_low lt 0.8*level
+    echo "ERROR: iq_above_falling_ua, vok is not high at $&level V, above the falling threshold"
+    quit 1
+  end
+  let current_na = current*1e9
+  let drift_na = (current_before - current)*1e9
+  let offset_mv = (level - $falling_threshold)*1e3
+  echo "level $&offset_mv mV above the falling threshold: $&current_na nA, $&drift_na nA less than in the 2 ms before"
+  if current gt highest
+    let highest = current
+  end
+  let index = index + 1
+end
+let iq_above_falling_ua = highest*1e6
+print iq_above_falling_ua
 .endc
 .end

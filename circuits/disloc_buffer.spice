@@ -113,12 +113,25 @@ xlima x1 g lim vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd
 xlimb lim g nin vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnin nin d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Once released, the feed pair bypasses the limiter against the dip that d takes when the
-* hysteresis switch closes, because I3 follows the tap before the slow mirror does. It
-* acts only through xnin, so it cannot hold a release while d is low.
+* For a short window after the release, the feed pair bypasses the limiter against the dip
+* that d takes when the hysteresis switch closes, because I3 follows the tap before the slow
+* mirror does. It acts only through xnin, so it cannot hold a release while d is low.
+* The window must close again, because a feed pair left on sets the falling trip of d about
+* 0.5 V under the rising one and draws microamps while d falls slowly towards it.
 xfeeda x1 y feed vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfeedb feed y nin vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfeedb feed window nin vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcap vss x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 50 fF against the kick from y
+
+* FEED WINDOW
+* window is high through the lockout and falls once y is high. A copy of the limiter
+* discharges it, so it closes 30 to 60 us after the release against a dip under 8 us.
+xwindowup window y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; reopens within a microsecond of a lockout
+xwindowdown window y wl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwindowlim1 wl g w1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 0.42/80 on g, half the limiter's current
+xwindowlim2 w1 g w2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwindowlim3 w2 g w3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwindowlim4 w3 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwindowcap vss window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 1.2 pF sets the window length
 
 * SECOND STAGE
 * A Schmitt trigger, because x1 lingers near mid-supply while d crosses slowly, and the
