@@ -133,6 +133,19 @@ xwindowlim3 w2 g w3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.1
 xwindowlim4 w3 g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwindowcap vss window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 1.2 pF sets the window length
 
+* PULL PAIR AND ITS WINDOW
+* The same trip level both ways leaves the lockout exposed to the mirror image of the dip. When
+* the hysteresis switch opens, I3 follows the tap down before the mirror does and d rises for
+* a few microseconds. The pull pair holds x1 high against it until pullwindow has charged from
+* a copy of the hold's reference, about 0.1 ms after the lockout at tt. It can only lengthen a
+* lockout.
+xpulla x1 y pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullb pull pullwindow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullwindowdown pullwindow y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long, so the pair stays off through the edge of y at a release
+xpullwindowup pullwindow y pullsource vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullwindowmirror pullsource href vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; copy of xhmd, nanoamps
+xpullwindowcap vss pullwindow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 0.3 pF sets the window length
+
 * SECOND STAGE
 * A Schmitt trigger, because x1 lingers near mid-supply while d crosses slowly, and the
 * switch edges coupled back through lock made a plain inverter ring. Its hysteresis on x1
