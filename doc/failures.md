@@ -86,7 +86,10 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen with a static supply after a release (iq-style deck outside CI): 1.33 uA at tt 10 mV above the falling threshold, 3.06 uA at 5 mV and 4.57 uA at 2 mV.
 - Cause: the feed pair that bypasses the input stage's limiter once released lets the input stage draw about a microampere while `d` crosses mid-supply on the falling side.
-- Fix: none yet. Lengthening the feed pair to 0.42/12 gives 2.58 uA at 2 mV and cuts the hysteresis by 4 mV, so it does not close the band either. The band is listed in signoff/pending.
+- Trial: lengthening the feed pair to 0.42/12 gives 2.58 uA at 2 mV and cuts the hysteresis by 4 mV, so it does not close the band.
+- Trial: no feed pair at all. The release chattered at tt, with `vok` back low 6 us after the release and high again 2 us later.
+- Trial: the feed pair's second gate on a node `window` that a copy of the limiter discharges 30 to 60 us after the release. The static current fell to 0.63 to 0.87 uA, and the falling trip of `d` came back to the rising one (it had been 1.47 to 1.55 V against 1.93 to 2.21 V rising). A slow fall at tt then gave a 32 us false release, because `d` rises for a few microseconds when the hysteresis switch opens, and the same trip level both ways no longer covers it. A fast discharge of the later pull window (0.42/1) raced the edge of `y` at the release.
+- Fix: the window above, and a pull pair that holds `x1` high for about 0.1 ms after a lockout, until `pullwindow` has charged from a 1/4 copy of the hold's reference into 0.3 pF. It can only lengthen a lockout, and neither window draws static current. The iq bench holds the supply 10, 5 and 2 mV above the falling threshold after a release (row iq_above_falling): 0.72, 0.61 and 0.87 uA at tt, ss_cold and ff_hot, against 4.18, 3.62 and 7.50 uA before. The hysteresis fell from about 106 mV to about 93 mV, because the falling trip of `d` no longer sits 0.5 V under the rising one, and the model's falling error fell from 10 to 15 mV to under 1 mV (first trial, model bench at the three corners).
 
 ## False release at a large time step
 
