@@ -127,18 +127,19 @@ def mismatch(runs):
     body = []
     for corner in CORNERS:
         samples = sorted((runs / "mismatch_threshold" / "spec" / "threshold").glob(f"{corner}_sample_*"))
-        rises, hystereses = [], []
+        rises, falls, hystereses = [], [], []
         for folder in samples:
             found, error = printed(folder)
-            if "vth_rise_v" in found and "hysteresis_v" in found:
+            if all(name in found for name in ("vth_rise_v", "vth_fall_v", "hysteresis_v")):
                 rises.append(found["vth_rise_v"])
+                falls.append(found["vth_fall_v"])
                 hystereses.append(found["hysteresis_v"])
             else:
                 failures.append(f"threshold {folder.name}: {error or 'no figures'}")
-        for name, values, limits in (("vth_rise (V)", rises, VTH_RISE), ("hysteresis (V)", hystereses, HYSTERESIS)):
+        for name, values, limits in (("vth_rise (V)", rises, VTH_RISE), ("vth_fall (V)", falls, None), ("hysteresis (V)", hystereses, HYSTERESIS)):
             if values:
                 mean, sigma = statistics(values)
-                outside = sum(not limits[0] <= value <= limits[1] for value in values)
+                outside = sum(not limits[0] <= value <= limits[1] for value in values) if limits else "no limit"
                 body.append([corner, name, len(values), f"{mean:.4f}", f"{sigma * 1e3:.2f} mV", f"{min(values):.4f}", f"{max(values):.4f}",
                              f"{mean - 3 * sigma:.4f} to {mean + 3 * sigma:.4f}", outside])
         trimmed, drifts = [], []

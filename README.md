@@ -28,39 +28,6 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 | disloc_buffer | circuits/disloc_buffer.spice | low-supply hold with its delayed clamp, input stage, Schmitt second stage, `lock` and `vok` drivers |
 | disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads between them |
 
-## Ports
-
-| port | direction | description |
-| --- | --- | --- |
-| vdd | supply | the cell, 0 to 4.4 V |
-| vss | ground | substrate and ground |
-| trim4..trim0 | input | static code in two's complement at vdd or vss levels. 00000 (also open pins) is untrimmed. One step is 0.62 % of the threshold by the ladder's resistor values, 18.7 mV at 3.00 V, from -16 to +15 steps. |
-| vok | output | high above the threshold, low in lockout. Load 1 pF. |
-
-The macro has no clocked logic, so there is no RTL, logic testbench or OpenROAD flow.
-
-## Layout core
-
-![drawn core](doc/layout.png)
-
-`disloc_core` is drawn by one Magic script from the PDK's device generators (`make layout`, then `make layout-png` for the picture). The cell is 180 by 308 um. Every resistor is res_xhigh_po at w = 1.41 um in these units:
-
-| unit | length (um) | count | used in |
-| --- | --- | --- | --- |
-| long | 187.21 | 57 and 4 dummies | R1 (31), R_bot (9 above `lo`, 13 below), R_t (2), R2 (2) |
-| eight | 266.98 | 3 and 2 dummies | the 16-step (2) and 8-step segments |
-| hysteresis, four, two, step | 166.85, 133.48, 66.74, 33.37 | 1 or 2 each, 2 hysteresis dummies | the hysteresis segment, 4, 2 and 1 steps, the remainders of R_bot and R_t |
-| twins | 0.637 of their segment | 7 | one for each top segment |
-
-- The long units sit in one row of strips, interdigitated so that R1, R2, the long units of R_t and those of R_bot all have their centroid on the centre strip, with two dummies at each end.
-- The trim and hysteresis segments and their twins are single strips in two shorter rows, each ending on dummies. Only the long units of the top share the bottom's centroid. A sheet-resistance gradient of 1 %/mm moves the rising threshold by at most 0.56 mV through this (doc/design_review.rst, L2).
-- The ten pnp units form a 6 by 5 array with Q1 and Q2 side by side in the centre row, Q3's eight units in the rows above and below, and dummies around. One p+ ring ties the substrate to vss.
-- Every port is a metal2 pad on the bottom edge.
-
-`signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog) checks the layout with zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match against the unit schematic, and its own row on the core alone: the rising threshold moved by the core's divider ratio, branch ratio and PTAT pair against their design values, at most 28 mV over 20 mismatch samples at each corner. A layout fault (one Q3 unit tied off as a dummy) must fail that row.
-
-The simulated netlists hold each series chain of units as one instance of the same resistance (`make netlists`, scripts/merge_units.py), for the schematic and for Magic's extraction alike. With every unit simulated, ngspice left the links between units at kilovolts in about one start-up in twenty, a false state of the PDK's resistor model (doc/failures.md).
-
 ## Results
 
 The figures below come from two runs of configuration disloc (kind models) on commit 5182116, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-25 outside CI:
@@ -121,6 +88,39 @@ On the 10 us ramp the hold lets go at or near the top of the ramp, which only de
 The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last run, in doc/crossings.md, was made with the core extracted on commit 3191ad0, before the model bench existed, and met every other row at all eleven corners.
 
 Open rows and parts not built yet are listed, with their reasons, in signoff/pending.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| vdd | supply | the cell, 0 to 4.4 V |
+| vss | ground | substrate and ground |
+| trim4..trim0 | input | static code in two's complement at vdd or vss levels. 00000 (also open pins) is untrimmed. One step is 0.62 % of the threshold by the ladder's resistor values, 18.7 mV at 3.00 V, from -16 to +15 steps. |
+| vok | output | high above the threshold, low in lockout. Load 1 pF. |
+
+The macro has no clocked logic, so there is no RTL, logic testbench or OpenROAD flow.
+
+## Layout core
+
+![drawn core](doc/layout.png)
+
+`disloc_core` is drawn by one Magic script from the PDK's device generators (`make layout`, then `make layout-png` for the picture). The cell is 180 by 308 um. Every resistor is res_xhigh_po at w = 1.41 um in these units:
+
+| unit | length (um) | count | used in |
+| --- | --- | --- | --- |
+| long | 187.21 | 57 and 4 dummies | R1 (31), R_bot (9 above `lo`, 13 below), R_t (2), R2 (2) |
+| eight | 266.98 | 3 and 2 dummies | the 16-step (2) and 8-step segments |
+| hysteresis, four, two, step | 166.85, 133.48, 66.74, 33.37 | 1 or 2 each, 2 hysteresis dummies | the hysteresis segment, 4, 2 and 1 steps, the remainders of R_bot and R_t |
+| twins | 0.637 of their segment | 7 | one for each top segment |
+
+- The long units sit in one row of strips, interdigitated so that R1, R2, the long units of R_t and those of R_bot all have their centroid on the centre strip, with two dummies at each end.
+- The trim and hysteresis segments and their twins are single strips in two shorter rows, each ending on dummies. Only the long units of the top share the bottom's centroid. A sheet-resistance gradient of 1 %/mm moves the rising threshold by at most 0.56 mV through this (doc/design_review.rst, L2).
+- The ten pnp units form a 6 by 5 array with Q1 and Q2 side by side in the centre row, Q3's eight units in the rows above and below, and dummies around. One p+ ring ties the substrate to vss.
+- Every port is a metal2 pad on the bottom edge.
+
+`signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog) checks the layout with zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match against the unit schematic, and its own row on the core alone: the rising threshold moved by the core's divider ratio, branch ratio and PTAT pair against their design values, at most 28 mV over 20 mismatch samples at each corner. A layout fault (one Q3 unit tied off as a dummy) must fail that row.
+
+The simulated netlists hold each series chain of units as one instance of the same resistance (`make netlists`, scripts/merge_units.py), for the schematic and for Magic's extraction alike. With every unit simulated, ngspice left the links between units at kilovolts in about one start-up in twenty, a false state of the PDK's resistor model (doc/failures.md).
 
 ## Model
 
