@@ -123,10 +123,13 @@ xfeedb feed window nin vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0
 xcap vss x1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 50 fF against the kick from y
 
 * FEED WINDOW
-* window is high through the lockout and falls once y is high. A copy of the limiter
+* window is high through the lockout and falls once released is high. A copy of the limiter
 * discharges it, so it closes 30 to 60 us after the release against a dip under 8 us.
-xwindowup window y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; reopens within a microsecond of a lockout
-xwindowdown window y wl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Both windows follow released, a copy of vok, rather than y. While d falls slowly x1 lingers
+* near mid-supply and y sags, and a window that followed y reopened the feed pair there and
+* moved the falling threshold down by up to 10 mV at some temperatures.
+xwindowup window released vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; reopens within a microsecond of a lockout
+xwindowdown window released wl vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwindowlim1 wl g w1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 0.42/80 on g, half the limiter's current
 xwindowlim2 w1 g w2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xwindowlim3 w2 g w3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -141,8 +144,8 @@ xwindowcap vss window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5
 * lockout.
 xpulla x1 y pull vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpullb pull pullwindow vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpullwindowdown pullwindow y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long, so the pair stays off through the edge of y at a release
-xpullwindowup pullwindow y pullsource vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpullwindowdown pullwindow released vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; long, so the pair stays off through the edge of y at a release
+xpullwindowup pullwindow released pullsource vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpullwindowmirror pullsource href vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; copy of xhmd, nanoamps
 xpullwindowcap vss pullwindow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 0.3 pF sets the window length
 
@@ -162,5 +165,7 @@ xnl lock y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xpl lock y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 0.5 pF of switch gates
 xno vok lock vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpo vok lock vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 1 pF load
+xreln released lock vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; vok's own copy for the windows
+xrelp released lock vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends disloc_buffer

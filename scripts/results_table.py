@@ -34,11 +34,16 @@ def rows_of(configs):
     return rows
 
 
-def read_values(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise Missing(f"cannot read {path}: {error.strerror}") from None
+def read_values(paths):
+    """Rows of one or more spec/values.csv, given as a comma-separated list."""
+    lines = []
+    for path in paths.split(","):
+        try:
+            text = Path(path).read_text().splitlines()
+        except OSError as error:
+            raise Missing(f"cannot read {path}: {error.strerror}") from None
+        lines += text if not lines else text[1:]
+    path = paths
     values = defaultdict(list)
     for entry in csv.DictReader(lines):
         corner = entry["where"].split()[0].rstrip(",")
@@ -85,7 +90,7 @@ def limit(spec):
 
 def main(arguments):
     if len(arguments) < 3 or len(arguments) % 2 == 0:
-        sys.exit("usage: results_table.py CONFIG[,CONFIG] VIEW VALUES.csv [VIEW VALUES.csv ...], where the model view takes a run folder")
+        sys.exit("usage: results_table.py CONFIG[,CONFIG] VIEW VALUES.csv[,VALUES.csv] [VIEW ...], where the model view takes a run folder")
     rows = rows_of(arguments[0].split(","))
     runs = []
     for view, path in zip(arguments[1::2], arguments[2::2]):
