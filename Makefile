@@ -64,6 +64,7 @@ layout:
 	test -s $(CORE_GDS) || { tail -n 20 build/layout/magic.log; exit 1; }
 
 # Simulated core netlists
+# signoff, crossings and sweeps each rebuild the layout first, so only one of them may run at a time.
 # Each series chain of res_xhigh_po units becomes one instance of the same resistance, because
 # ngspice finds false states on the links between units (doc/failures.md).
 netlists: layout
