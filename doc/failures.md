@@ -91,6 +91,12 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Trial: the feed pair's second gate on a node `window` that a copy of the limiter discharges 30 to 60 us after the release. The static current fell to 0.63 to 0.87 uA, and the falling trip of `d` came back to the rising one (it had been 1.47 to 1.55 V against 1.93 to 2.21 V rising). A slow fall at tt then gave a 32 us false release, because `d` rises for a few microseconds when the hysteresis switch opens, and the same trip level both ways no longer covers it. A fast discharge of the later pull window (0.42/1) raced the edge of `y` at the release.
 - Fix: the window above, and a pull pair that holds `x1` high for about 0.1 ms after a lockout, until `pullwindow` has charged from a 1/4 copy of the hold's reference into 0.3 pF. It can only lengthen a lockout, and neither window draws static current. The iq bench holds the supply 10, 5 and 2 mV above the falling threshold after a release (row iq_above_falling): 0.72, 0.61 and 0.87 uA at tt, ss_cold and ff_hot, against 4.18, 3.62 and 7.50 uA before. The hysteresis fell from about 106 mV to about 93 mV, because the falling trip of `d` no longer sits 0.5 V under the rising one, and the model's falling error fell from 10 to 15 mV to under 1 mV (first trial, model bench at the three corners).
 
+## Falling threshold moved by a sagging Schmitt output
+
+- Seen in the temperature sweep of `make sweeps` at ff_hot (core extracted, no mismatch): the falling threshold lay up to 10 mV under its neighbours at 45, 55 to 60 and 70 C, with one clean output edge each time, and once at ss_cold in the `threshold` bench (2.9107 V against 2.918 V in `step` and `iq`).
+- Cause: while `d` falls slowly, `x1` lingers near mid-supply and the Schmitt output `y` sags before it snaps. The feed window's pull-up followed `y`, so it reopened the feed pair, whose full pull-down on `x1` held the released state until `d` had fallen about 0.4 V further. A waveform of the 55 C point shows `window` at 2.87 V while `vok` was still high.
+- Fix: both windows follow `released`, an inverter of `lock` that switches with `vok`, so a window moves only once the output has. The 55 C point then falls at 2.8845 V, on the smooth curve.
+
 ## False release at a large time step
 
 - Seen in the whole signoff run: `threshold` at ff_hot sample 8 found no crossing, and `trim` at tt sample 7 saw `vok` high at the start of a window at code 10000 and 0 C and then found no threshold. In the threshold case `vok` rose at 2.43 V near the end of the 1 ms ramp to 2.6 V, and `d` then sat 1.34 V above vdd for the rest of the run, which no physical state allows (the mirror's junction would carry milliamps).
