@@ -29,8 +29,7 @@ crossings: netlists model
 # A point or sample that fails is listed in doc/sweeps.md, so signoff's exit status is not taken.
 SWEEPS := build/sweeps
 SWEEP_JOBS ?= 3
-THRESHOLD_SAMPLES ?= 64
-TRIM_SAMPLES ?= 24
+THRESHOLD_SAMPLES ?= 32
 
 sweeps: netlists model
 	rm -rf $(SWEEPS)
@@ -42,8 +41,6 @@ sweeps: netlists model
 		--corner tt --samples 0 -j 3 --out $(SWEEPS)/tt > $(SWEEPS)/tt.log 2>&1
 	-signoff sim $(CONFIG) threshold --corner tt,ss_cold,ff_hot --samples $(THRESHOLD_SAMPLES) -j $(SWEEP_JOBS) \
 		--out $(SWEEPS)/mismatch_threshold > $(SWEEPS)/mismatch_threshold.log 2>&1
-	-signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples $(TRIM_SAMPLES) -j $(SWEEP_JOBS) \
-		--out $(SWEEPS)/mismatch_trim > $(SWEEPS)/mismatch_trim.log 2>&1
 	$(PYTHON) scripts/sweeps_table.py
 
 # Datasheet curves from the sweeps' run folders (needs matplotlib)

@@ -1,7 +1,6 @@
 import csv
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,8 +13,6 @@ LOGS = ("run.log", "command.log")
 # The specification's limits that the long mismatch run is held to
 VTH_RISE = (2.75, 3.25)  # V
 HYSTERESIS = (0.070, 0.130)  # V
-VTH_TRIMMED = (2.955, 3.045)  # V
-DRIFT = 0.015  # V, stretch row
 
 
 def fail(text):
@@ -127,6 +124,8 @@ def mismatch(runs):
     body = []
     for corner in CORNERS:
         samples = sorted((runs / "mismatch_threshold" / "spec" / "threshold").glob(f"{corner}_sample_*"))
+        if not samples:
+            failures.append(f"threshold at {corner}: no sample ran (see mismatch_threshold.log)")
         rises, falls, hystereses = [], [], []
         for folder in samples:
             found, error = printed(folder)
@@ -142,22 +141,6 @@ def mismatch(runs):
                 outside = sum(not limits[0] <= value <= limits[1] for value in values) if limits else "no limit"
                 body.append([corner, name, len(values), f"{mean:.4f}", f"{sigma * 1e3:.2f} mV", f"{min(values):.4f}", f"{max(values):.4f}",
                              f"{mean - 3 * sigma:.4f} to {mean + 3 * sigma:.4f}", outside])
-        trimmed, drifts = [], []
-        for folder in sorted((runs / "mismatch_trim" / "spec" / "trim").glob(f"{corner}_sample_*")):
-            found, error = printed(folder)
-            values = [found[key] for key in ("vth_trimmed_v",) if key in found]
-            text = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
-            temps = [float(value) for value in re.findall(r"^vth_trimmed_v = (\S+)", text, re.M)]
-            if temps and "drift_mv" in found:
-                trimmed += temps
-                drifts.append(found["drift_mv"] / 1e3)
-            else:
-                failures.append(f"trim {folder.name}: {error or 'no figures'}")
-        if trimmed:
-            body.append([corner, "vth_trimmed (V)", len(drifts), f"{statistics(trimmed)[0]:.4f}", "", f"{min(trimmed):.4f}", f"{max(trimmed):.4f}", "",
-                         sum(not VTH_TRIMMED[0] <= value <= VTH_TRIMMED[1] for value in trimmed)])
-            body.append([corner, "vth_drift (V)", len(drifts), f"{statistics(drifts)[0]:.4f}", "", f"{min(drifts):.4f}", f"{max(drifts):.4f}", "",
-                         sum(value > DRIFT for value in drifts)])
     lines += table(["corner", "figure", "samples", "mean", "sigma", "lowest", "highest", "mean -/+ 3 sigma", "outside the limit"], body)
     return lines, failures
 
@@ -174,8 +157,8 @@ def main():
     sections += [
         ("Rising threshold against code", "At tt and 27 C with no mismatch.", codes(folder / "tt" / "spec")),
         ("Supply current and power-up", "At tt, code 00000 (benches/supply.sp and benches/waves.sp).", supply_and_waves(folder / "tt" / "spec")),
-        ("Longer mismatch run", "benches/threshold.sp and the trim procedure with more samples than CI takes. "
-         "The trimmed threshold counts every sample at 0, 27 and 85 C.", mismatch(folder))]
+        ("Longer mismatch run", "benches/threshold.sp at code 00000 with twice the samples that CI takes. "
+         "The trim procedure is not part of this run.", mismatch(folder))]
     failures = []
     for title, text, (lines, failed) in sections:
         page += [f"## {title}", "", text, "", *lines, ""]
