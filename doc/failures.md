@@ -97,6 +97,12 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Cause: while `d` falls slowly, `x1` lingers near mid-supply and the Schmitt output `y` sags before it snaps. The feed window's pull-up followed `y`, so it reopened the feed pair, whose full pull-down on `x1` held the released state until `d` had fallen about 0.4 V further. A waveform of the 55 C point shows `window` at 2.87 V while `vok` was still high.
 - Fix: both windows follow `released`, an inverter of `lock` that switches with `vok`, so a window moves only once the output has. The 55 C point then falls at 2.8845 V, on the smooth curve.
 
+## Rising threshold moved by a sagging Schmitt output (open)
+
+- Seen in the temperature sweep of `make sweeps` at ff_hot on commit 2f7d3ac (core extracted, no mismatch): at the trimmed code the rising threshold at 35 C lies 7 mV under its neighbours, and at ss_cold the `threshold` bench reads the rising threshold 2.6 mV under the `step` and `iq` benches, which drive the same slow ramp.
+- Cause, not yet shown on a waveform: the feed pair's first gate still follows `y`. While `d` rises slowly `x1` lingers near mid-supply and `y` sags upwards, and with `window` high through the lockout the pair then pulls `x1` down early, at a moment that depends on the solver's steps.
+- Fix, not made yet: the first gate of the feed pair on `released` as well, so that the pair acts only inside its window after a release.
+
 ## False release at a large time step
 
 - Seen in the whole signoff run: `threshold` at ff_hot sample 8 found no crossing, and `trim` at tt sample 7 saw `vok` high at the start of a window at code 10000 and 0 C and then found no threshold. In the threshold case `vok` rose at 2.43 V near the end of the 1 ms ramp to 2.6 V, and `d` then sat 1.34 V above vdd for the rest of the run, which no physical state allows (the mirror's junction would carry milliamps).
