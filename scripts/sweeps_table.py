@@ -120,7 +120,7 @@ def supply_and_waves(runs):
 
 
 def mismatch(runs):
-    lines, failures = [], []
+    lines, failures, misses = [], [], []
     body = []
     for corner in CORNERS:
         samples = sorted((runs / "mismatch_threshold" / "spec" / "threshold").glob(f"{corner}_sample_*"))
@@ -133,6 +133,9 @@ def mismatch(runs):
                 rises.append(found["vth_rise_v"])
                 falls.append(found["vth_fall_v"])
                 hystereses.append(found["hysteresis_v"])
+                for name, limits in (("vth_rise_v", VTH_RISE), ("hysteresis_v", HYSTERESIS)):
+                    if not limits[0] <= found[name] <= limits[1]:
+                        misses.append(f"- {folder.name}: {name} = {found[name]:.4f}, outside {limits[0]:g} to {limits[1]:g}")
             else:
                 failures.append(f"threshold {folder.name}: {error or 'no figures'}")
         for name, values, limits in (("vth_rise (V)", rises, VTH_RISE), ("vth_fall (V)", falls, None), ("hysteresis (V)", hystereses, HYSTERESIS)):
@@ -142,6 +145,8 @@ def mismatch(runs):
                 body.append([corner, name, len(values), f"{mean:.4f}", f"{sigma * 1e3:.2f} mV", f"{min(values):.4f}", f"{max(values):.4f}",
                              f"{mean - 3 * sigma:.4f} to {mean + 3 * sigma:.4f}", outside])
     lines += table(["corner", "figure", "samples", "mean", "sigma", "lowest", "highest", "mean -/+ 3 sigma", "outside the limit"], body)
+    if misses:
+        lines += ["", "Samples outside a limit of the specification:", *misses]
     return lines, failures
 
 

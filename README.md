@@ -1,6 +1,6 @@
 # Disloc
 
-Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 106 mV lower (the mean at tt with the core extracted, in the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.885 uA at 3.6 V (the same run, tt).
+Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 93 mV lower (the mean at tt with the core extracted, in the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.885 uA at 3.6 V (the same run, tt).
 
 The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
 
@@ -24,70 +24,92 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 | --- | --- | --- |
 | disloc_core | circuits/disloc_core.spice (typed by scripts/core_units.py), layout/disloc_core.tcl | Q1, Q2, Q3 (1:1:8 W3p40L3p40 units), R1 with its twins, R2 and the divider with trim and hysteresis segments and the `lo` tap, drawn |
 | disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their deep n-well diodes, the PMOS mirror MP1 and MP2 (five 5/20 in series each) |
-| disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments and their twins, pin inverters, keepers and hold-driven pull-downs on the trim pins |
-| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold with its delayed clamp, input stage, Schmitt second stage, `lock` and `vok` drivers |
+| disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments and their twins, pin inverters, keepers, and pull-downs that act while the hold is engaged on a pin that reads low |
+| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold with its delayed clamp, current-limited input stage with its feed and pull windows, Schmitt second stage, `lock` and `vok` drivers |
 | disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads between them |
 
 ## Results
 
-The figures below come from two runs of configuration disloc (kind models) on commit 5182116, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-25 outside CI:
-- extracted: `signoff run signoff/disloc.toml`, with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout.
-- schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout --schematic`, the same rows with the core's schematic.
+Every figure below comes from runs of commit 2f7d3ac, whose circuits, benches and configuration are those of this file's commit. They were made on 2026-12-25 outside CI:
+- extracted: `signoff run signoff/disloc.toml` (SIGNOFF PASS), with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout.
+- schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout pins model --schematic`, the same benches with the core's schematic.
+- model: the `model` bench of the extracted run. It fits the Verilog-A model at each corner and runs the `threshold` bench and the trim check on it (no mismatch). Rows on the output's timing, current and low-supply behaviour are not modelled.
 
-Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hysteresis show the mean minus and plus 3 sigma, vth_trimmed the range over every sample and temperature, and a row with one limit its worst figure. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). The tables are typed by `python3 scripts/results_table.py CONFIG schematic VALUES.csv extracted VALUES.csv` from the runs' spec/values.csv.
+Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hysteresis show the mean minus and plus 3 sigma, vth_trimmed the range over every sample and temperature, and a row with one limit its worst figure. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). The table is typed by `python3 scripts/results_table.py signoff/disloc.toml schematic VALUES.csv extracted VALUES.csv model RUN` from the runs' spec/values.csv and the model bench's log.
 
 | row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise (V) | 2.75 to 3.25 | schematic | 2.907 to 3.102 | 2.924 to 3.123 | 2.893 to 3.081 |
-|  |  | extracted | 2.91 to 3.099 | 2.927 to 3.12 | 2.894 to 3.078 |
-| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.989 to 3.01 | 2.992 to 3.01 | 2.986 to 3.009 |
-|  |  | extracted | 2.987 to 3.007 | 2.982 to 3.006 | 2.987 to 3.008 |
-| hysteresis (V) | 0.07 to 0.13 | schematic | 0.1008 to 0.1111 | 0.1007 to 0.1106 | 0.1031 to 0.1113 |
-|  |  | extracted | 0.1024 to 0.11 | 0.1021 to 0.1092 | 0.1041 to 0.1107 |
+| vth_rise (V) | 2.75 to 3.25 | schematic | 2.911 to 3.098 | 2.928 to 3.12 | 2.896 to 3.079 |
+|  |  | extracted | 2.909 to 3.099 | 2.926 to 3.121 | 2.892 to 3.08 |
+|  |  | model | 2.991 | 3.01 | 2.973 |
+| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.985 to 3.007 | 2.986 to 3.011 | 2.99 to 3.01 |
+|  |  | extracted | 2.984 to 3.011 | 2.99 to 3.014 | 2.989 to 3.01 |
+|  |  | model | 2.985 to 2.993 | 3 to 3.01 | 2.991 to 2.996 |
+| hysteresis (V) | 0.07 to 0.13 | schematic | 0.0902 to 0.09558 | 0.09042 to 0.09706 | 0.08986 to 0.09518 |
+|  |  | extracted | 0.08949 to 0.09667 | 0.09 to 0.09725 | 0.08918 to 0.09578 |
+|  |  | model | 0.09162 | 0.09188 | 0.091 |
 | iq (uA) | at most 2 | schematic | 0.885 |  |  |
 |  |  | extracted | 0.885 |  |  |
-| lockout_hold (V) | at most 0.2 | schematic | 7.01e-08 | 1.01e-07 | 8.45e-08 |
-|  |  | extracted | 7.03e-08 | 1.01e-07 | 8.47e-08 |
-| response (us) | at most 50 | schematic | 33.6 | 38.2 | 32.3 |
-|  |  | extracted | 33.2 | 37.8 | 30.1 |
-| model_agreement (mV) | at most 10 | schematic | not run | not run | not run |
-|  |  | extracted | not run | not run | not run |
-| vth_drift (mV), stretch | at most 15 | schematic | 9.85 | 12.7 | 6.32 |
-|  |  | extracted | 12.2 | 15.4 | 8.85 |
+|  |  | model | not modelled | not modelled | not modelled |
+| lockout_hold (V) | at most 0.2 | schematic | 7.03e-08 | 1.01e-07 | 8.44e-08 |
+|  |  | extracted | 7.02e-08 | 1.01e-07 | 8.44e-08 |
+|  |  | model | not modelled | not modelled | not modelled |
+| response (us) | at most 50 | schematic | 33.8 | 38.3 | 30.5 |
+|  |  | extracted | 33.4 | 38 | 30 |
+|  |  | model | not modelled | not modelled | not modelled |
+| model_agreement (mV) | at most 10 | schematic | 1.78 | 1.79 | 2.36 |
+|  |  | extracted | 1.96 | 0.9 | 1.66 |
+|  |  | model | 1.96 | 0.9 | 1.66 |
+| vth_drift (mV), stretch | at most 15 | schematic | 10.6 | 13.4 | 7.31 |
+|  |  | extracted | 12.9 | 16 | 9.51 |
+|  |  | model | 7.65 | 9.59 | 5.33 |
 | function_typical | at most 0 | schematic | 0 |  |  |
 |  |  | extracted | 0 |  |  |
+|  |  | model | not modelled | not modelled | not modelled |
 | function | at most 0 | schematic | 0 | 0 | 0 |
 |  |  | extracted | 0 | 0 | 0 |
-| brownout_hold (V) | at most 0.2 | schematic | 6.01e-06 | 1.04e-05 | 4.34e-06 |
-|  |  | extracted | 6.05e-06 | 1.05e-05 | 4.32e-06 |
+|  |  | model | not modelled | not modelled | not modelled |
+| brownout_hold (V) | at most 0.2 | schematic | 6.03e-06 | 1.04e-05 | 4.37e-06 |
+|  |  | extracted | 6.11e-06 | 1.05e-05 | 4.36e-06 |
+|  |  | model | not modelled | not modelled | not modelled |
+| iq_above_falling (uA) | at most 2 | schematic | 0.704 | 0.616 | 0.877 |
+|  |  | extracted | 0.703 | 0.629 | 0.869 |
+|  |  | model | not modelled | not modelled | not modelled |
+| pin_current (uA) | at most 1 | schematic | 5.25e-05 | 1.12e-05 | 0.00126 |
+|  |  | extracted | 1.05e-05 | 0.00109 | 0.000865 |
+|  |  | model | not modelled | not modelled | not modelled |
 
-Every row is met with the core extracted. model_agreement was not run here because these runs predate the model bench, and its figures are in the Model section below. The stretch row vth_drift reads 15.4 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show.
+Every row is met with the core extracted, and `signoff run signoff/disloc_core.toml` ended SIGNOFF PASS on the same commit. The stretch row vth_drift reads 15.96 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show. The model's vth_drift is the spread of its trimmed threshold between 0 and 85 C at the code the trim procedure picks.
 
-The row on the core alone comes from `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit) and `signoff sim signoff/disloc_core.toml ratios --schematic`, 20 samples at each corner, on the same commit:
+The row on the core alone comes from that `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit, 20 samples at each corner) and, for the schematic, from `signoff sim signoff/disloc_core.toml ratios --schematic` on commit 5182116, whose core is unchanged since:
 
 | row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
 | core_ratio_error (mV) | at most 28 | schematic | 5.64 | 6.53 | 9.05 |
 |  |  | extracted | 9.89 | 8.08 | 13 |
 
-The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. The brownout_hold row is the project's own: a 10 us fall from the corner supply (at least 3.6 V) to 1.2 V and to 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V must leave `vok` low.
+The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. Four rows are the project's own: brownout_hold (fast falls to 1.2 V and 1.0 V and a return to 2.5 V, from the corner supply and from 2.95 V released and 2.6 V in lockout, must leave `vok` low), iq_above_falling (the static current 10, 5 and 2 mV above the falling threshold after a release), pin_current (the current into a trim pin driven high at any supply) and function_typical.
 
 The extracted run prints listed figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.7e-6, 1.0e-7, 8.1e-9 | 7.2e-6, 8.5e-8, 1.2e-8 |
-| powerup, hold release on the same ramps (V) | 3.60, 2.07, 1.89 | 4.40, 2.28, 2.09 | 4.32, 1.59, 1.49 |
+| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.6e-6, 1.0e-7, 8.1e-9 | 7.2e-6, 8.4e-8, 1.2e-8 |
+| powerup, hold release on the same ramps (V) | 3.60, 2.07, 1.89 | 4.40, 2.28, 2.09 | 4.32, 1.58, 1.49 |
 | powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | powerup, highest d - vdd (V) | under 1e-14 | under 1e-14 | under 1e-14 |
-| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.13 at 4.4 V | | |
-| iq, 10 mV below the rising threshold (uA) | 0.788 | | |
+| iq at 3.6 V (uA) | 0.885 | 0.749 | 1.103 |
+| iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.13 at 4.4 V | 0.96 at 4.4 V | 1.39 at 4.4 V |
+| iq, 10 mV below the rising threshold (uA) | 0.788 | 0.702 | 0.909 |
+| model, falling-threshold error (mV) | 0.51 | 0.40 | 1.45 |
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
 The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last run, in doc/crossings.md, was made with the core extracted on commit 3191ad0, before the model bench existed, and met every other row at all eleven corners.
 
-Open rows and parts not built yet are listed, with their reasons, in signoff/pending.
+The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md). The longer mismatch run of `make sweeps` (32 samples at each corner) met vth_rise in every sample and hysteresis in all but one, ss_cold sample 26, where ngspice's measure read the falling threshold 73 mV high while the waveform shows a clean fall and 92.8 mV of hysteresis (doc/failures.md, still open). Two effects of a sagging Schmitt output remain open as well: an early release of up to 7 mV at some points of the temperature sweep, and a spread of 2.6 mV between benches at ss_cold (doc/failures.md).
+
+Open items are listed, with their reasons, in signoff/pending: the stretch row vth_drift and the p-well junctions, both held by the simulator (their reasons start with `tool:`).
 
 ## Ports
 
@@ -132,15 +154,15 @@ where N and (R1 + R_th)/R2 follow the code from the core's segment resistances, 
 
 The `model` bench (`python3 -m disloc_model bench`, a command bench of signoff/disloc.toml) fits the parameters at each corner from block simulations on the same netlists: V_F, its slope and the crossing current of the two composite diodes at 0, 27 and 85 C (n_F from I_c R2), every segment of the extracted core from a forced current, the buffer's trip level of `d` on the buffer alone, and the supply at which `d` of the core and the sense reaches it, with the core's ports tied as the switches tie them at code 00000. It writes model.params, runs the slow triangle of the `threshold` bench on the model and on the transistors, and prints the magnitude of the rising-threshold difference as vth_error_mv. It also prints the difference on the falling threshold and, at the code the trim procedure picks for the part, on the rising threshold at 0 and 85 C.
 
-Figures from `signoff sim signoff/disloc.toml model` (core extracted, no mismatch), run on the working tree that became commit fbb4601:
+Figures from the `model` bench of `signoff run signoff/disloc.toml` on commit 2f7d3ac (core extracted, no mismatch):
 
 | corner | V_F (V) | V_F slope (mV/K) | n_F | V_off rising, falling (mV) | model rising (V) | transistors rising (V) | vth_error_mv (limit 10) | falling error (mV) | trimmed error at 0 and 85 C (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.3444 | -3.472 | 1.0153 | 9.5, 9.7 | 2.9906 | 2.9924 | 1.78 | 11.7 | 1.61, 1.51 (code +0) |
-| ss_cold | 1.4495 | -3.494 | 1.0165 | 10.1, 11.4 | 3.0092 | 3.0114 | 2.19 | 11.5 | 1.88, 0.58 (code -1) |
-| ff_hot | 1.1341 | -3.446 | 1.0141 | 9.4, 10.6 | 2.9723 | 2.9743 | 1.94 | 13.4 | 1.36, 2.45 (code +1) |
+| tt | 1.3444 | -3.472 | 1.0153 | 9.5, 10.1 | 2.9906 | 2.9926 | 1.96 | 0.51 | 1.58, 1.46 (code +0) |
+| ss_cold | 1.4495 | -3.494 | 1.0165 | 10.5, 11.4 | 3.0097 | 3.0088 | 0.90 | 0.40 | 1.74, 0.53 (code +0) |
+| ff_hot | 1.1341 | -3.446 | 1.0141 | 9.8, 10.6 | 2.9728 | 2.9744 | 1.66 | 1.45 | 0.97, 2.01 (code +1) |
 
-`signoff sim signoff/crossings.toml model` on the same tree met the row at all eleven corners of the crossings configuration, worst 5.3 mV at fs_cold (slow NMOS, fast PMOS, 0 C), against 1.8 mV at tt. The falling threshold of the model sits 10 to 15 mV above the transistors' at those corners. Only the rising threshold has a row, and the cause is not known yet. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by 31 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails (29.3 mV at tt).
+The model's falling threshold sat 10 to 15 mV above the transistors' until the buffer's feed pair was given its window (doc/failures.md): left on once released, it put the falling trip of `d` about 0.4 V under the rising one, which the model, with one trip level of `d` fitted each way from a static sweep, did not follow. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
 
 ## Commands
 
@@ -154,9 +176,13 @@ make layout-png # doc/layout.png
 make model      # the Verilog-A model, build/model/disloc.osdi
 make test       # the Python tests, then signoff run on signoff/disloc.toml and signoff/disloc_core.toml
 make crossings  # signoff run signoff/crossings.toml, then doc/crossings.md (outside CI)
+make sweeps     # the datasheet's sweeps and a longer mismatch run, then doc/sweeps.md (outside CI)
+make datasheet-plots  # the datasheet's curves in doc/ from the sweeps' run folders (needs matplotlib)
 ```
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit 9c5669e with an empty HOME it passed 141 tests and ended SIGNOFF PASS on both configurations, with model_agreement at 1.78, 2.19 and 1.94 mV at tt, ss_cold and ff_hot, in 18 min 38 s.
+signoff, crossings and sweeps each rebuild the layout first, so they must not run at the same time. The command benches `trim` and `model` and the sweeps are Python (3.11 or later) with no package beyond the standard library. The plots need matplotlib, which CI does not install because no check uses it.
+
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit ccf5a63 with an empty HOME it passed 147 tests and ended SIGNOFF PASS on both configurations in 43 min 54 s, while the crossings and the sweeps ran on the same machine. The two `signoff run` commands alone, on the circuits of 2f7d3ac beside the schematic run and the sweeps, took 27 min 56 s. No run on an idle machine has been timed since the brownout, pins and iq benches grew. The commits after ccf5a63 change only the documents and signoff/pending.
 
 ## Trim procedure
 
@@ -167,3 +193,5 @@ The production trim is the Python package `disloc_trim` (`python3 -m disloc_trim
 - doc/design_review.rst holds the reviews of the plan and of the first circuit, and the run or test that covers each fault.
 - doc/failures.md holds each design failure met so far, with its cause and fix.
 - doc/crossings.md holds the last run of the crossings configuration, written by scripts/crossings_table.py.
+- doc/datasheet.md is the macro's datasheet, with its curves (doc/*.png, drawn by scripts/datasheet_plots.py).
+- doc/sweeps.md holds the last run of `make sweeps`, written by scripts/sweeps_table.py.

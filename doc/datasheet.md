@@ -1,10 +1,10 @@
 # Disloc datasheet
 
-Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about @HYST@ mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws @IQ@ uA at 3.6 V and needs no bandgap, comparator or clock.
+Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 93 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.885 uA at 3.6 V and needs no bandgap, comparator or clock.
 
-- Rising threshold 3.00 V after trim, @TRIM_LOW@ V to @TRIM_HIGH@ V over 0 to 85 C, every corner and mismatch sample run
-- Hysteresis @HYST_LOW@ to @HYST_HIGH@ mV
-- @IQ@ uA at 3.6 V, @IQ_MAX@ uA at most from 0 to 4.4 V outside the output edges
+- Rising threshold 3.00 V after trim, 2.984 V to 3.014 V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis 89 to 97 mV (mean and 3 sigma of mismatch at every corner)
+- 0.885 uA at 3.6 V, 1.39 uA at most from 0 to 4.4 V outside the output edges
 - Output held in lockout from 0.1 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
 - Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
@@ -28,7 +28,7 @@ where N is the divider ratio, R_th the divider's Thevenin resistance, V_F the co
 
 When `vok` goes high a switch shorts the hysteresis segment at the top of the divider. The tap rises, `d` snaps high, and the falling threshold lies below the rising one by the segment's share of N.
 
-The trim code switches segments of the top resistor in steps of 0.62 % of the threshold, from -16 to +15 steps. Every top segment has a twin in R1, switched the other way, so that R1 + R_th and the temperature null barely move with the code.
+The trim code switches segments of the top resistor in steps of about 0.61 % of the threshold, from -16 to +15 steps. Every top segment has a twin in R1, switched the other way, so that R1 + R_th and the temperature null barely move with the code.
 
 Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in the buffer keeps `vok` low and clamps `d` until the supply passes 1.5 to 2.4 V, depending on the corner, which is always below the lowest falling threshold. A fall detector engages the hold again within microseconds when the supply drops fast.
 
@@ -36,19 +36,37 @@ Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-su
 
 Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, vok loaded with 1 pF, trim pins driven through 1 kOhm. Minimum and maximum cover the three corners of the sign-off (tt at 3.6 V and 27 C, ss with high resistors at 4.4 V and 0 C, ff with low resistors at 4.4 V and 85 C) and their mismatch samples, taken as mean minus and plus 3 sigma where the row says so. Typical is tt. The source column names the run and the view: extracted means `disloc_core` extracted from its layout, with the other blocks as schematics.
 
-@TABLE@
+| parameter | conditions | min | typ | max | unit | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.892 | 2.993 | 3.121 | V | vth_rise, extracted |
+| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.984 | 3.004 | 3.014 | V | vth_trimmed, extracted |
+| hysteresis | code 00000, mean -/+ 3 sigma | 89.2 | 93.1 | 97.3 | mV | hysteresis, extracted |
+| falling threshold, untrimmed | code 00000, lowest and highest of 32 samples at each corner | 2.853 | 2.900 | 2.986 | V | longer mismatch run, extracted (one misread sample left out, doc/failures.md) |
+| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 16.0 | mV | vth_drift, extracted (see the resistor note) |
+| trim step | 27 C, between neighbouring codes | 17.5 | 18.4 | 19.0 | mV | code sweep, extracted |
+| trim range | codes 10000 and 01111 at 27 C | 2.693 | | 3.262 | V | code sweep, extracted |
+| supply current | vdd 3.6 V | 0.749 | 0.885 | 1.103 | uA | iq, extracted |
+| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.127 | 1.389 | uA | iq staircase, extracted |
+| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.629 | 0.703 | 0.869 | uA | iq_above_falling, extracted |
+| response | 100 mV step across either threshold to vok at half supply | 20.0 | 33.4 | 38.0 | us | response, extracted |
+| output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 1.0e-7 | V | lockout_hold, extracted |
+| hold release | 1 ms ramp | 1.58 | 2.07 | 2.28 | V | powerup, extracted (listed figure) |
+| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.0011 | uA | pin_current, extracted |
+| model error, rising threshold | code 00000, each corner | 0.90 | 1.96 | 1.96 | mV | model_agreement, extracted and model |
+
+The rows named by the specification's limits or the project's own rows come from `signoff run signoff/disloc.toml` on commit 2f7d3ac (SIGNOFF PASS), with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
 
 ## Typical characteristics
 
-Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (@SWEEPS_RUN@), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
+Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (on the circuits of commit 2f7d3ac), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
 
 ![rising and falling threshold against temperature](threshold_temperature.png)
 
-The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner, on the transistors (solid) and on the model (dashed).
+The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner (00000 at tt and ss_cold), on the transistors (solid) and on the model (dashed). The notch at 35 C on the trimmed rising curve at ff_hot is an early release of 7 mV that is still open (doc/failures.md, a sagging Schmitt output).
 
 ![rising threshold against trim code](threshold_codes.png)
 
-The rising threshold of every code at tt and 27 C.
+The rising threshold of every code at tt and 27 C. The model follows the transistors within 4.6 mV over the whole range.
 
 ![supply current against supply](supply_current.png)
 
@@ -56,7 +74,7 @@ The supply current on a 2 V/s ramp from 0 V to 4.4 V and back at tt. The spikes 
 
 ![power-up and brown-out](waves.png)
 
-A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us.
+A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us. `vok` rises at 3.11 V on the ramp and stays low for 143 us around the dip.
 
 ## Trim procedure
 
@@ -70,13 +88,13 @@ A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 
 
 ## Application notes
 
-Power-up. `vok` is held low from 0.1 V up on ramps from 10 us to 1 s, and the release comes at the rising threshold plus the response time (on a 1 ms ramp to 3.6 V at tt, `vok` rises at @RELEASE@ V). On a 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
+Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), and the release comes at the rising threshold plus the response time (on a 1 ms ramp to 3.6 V at tt, `vok` rises at 3.11 V). On a 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
 Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout).
 
-Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. @PIN_NOTE@
+Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. The pull-down acts only on a pin that reads low, so a pin driven high by a fuse meets leakage alone, at most 1.1 nA from 0 V to the corner supply (row pin_current). An open pin rose to at most 0.33 V on 10 us, 1 ms and 100 ms ramps at the eleven corners of the sign-off and its crossings (a scratch deck on the switch of commit 2c66bc9, outside CI). A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
 
-Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. @NEAR_NOTE@
+Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. For 30 to 60 us after a release a feed pair bypasses that limit, so the dip of `d` when the hysteresis switch closes cannot undo the release, and a pull pair holds a fresh lockout for about 0.1 ms in the same way. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.87 uA (`iq` bench at the three corners).
 
 Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.135 mV/K at vdd that silicon should not show. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with -1.47e-3/K applied by hand in the `core` bench, where the bracket's slope at vdd is then +0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
 
@@ -88,4 +106,4 @@ Resistor temperature coefficient. ngspice applies no temperature coefficient to 
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within @MODEL_ERR@ mV of the transistors' at the three corners. Its falling threshold @MODEL_FALL@.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.0 mV of the transistors' at the three corners. Its falling threshold lies within 1.5 mV of the transistors' at the same corners, and its trimmed threshold within 2.0 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.

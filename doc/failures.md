@@ -103,6 +103,12 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Cause, not yet shown on a waveform: the feed pair's first gate still follows `y`. While `d` rises slowly `x1` lingers near mid-supply and `y` sags upwards, and with `window` high through the lockout the pair then pulls `x1` down early, at a moment that depends on the solver's steps.
 - Fix, not made yet: the first gate of the feed pair on `released` as well, so that the pair acts only inside its window after a release.
 
+## Falling threshold misread by the measure (open)
+
+- Seen in the longer mismatch run of `make sweeps` (doc/sweeps.md): ss_cold sample 26 printed a hysteresis of 19.1 mV, outside the specification's 70 to 130 mV. Samples 17 to 32 are beyond the 16 that CI runs.
+- Cause, as far as it was followed: the waveform of the same deck, written with wrdata, has one falling edge of `vok`, at 2.933 V and 0.6874 s, which gives 92.8 mV. The bench's `meas tran time_fall` finds that time, but `meas tran vth_fall find v(vdd) at=time_fall` returns 3.0069 V, the supply of 37 ms earlier, and a `find ... when` form returns the same. The run is repeatable, so it is ngspice's measure on this vector and not a state of the circuit. Why the measure misreads here has not been found.
+- Fix, not made yet: the threshold bench should take the falling threshold from the ramp's own equation at time_fall, or check the measure against it and stop with an error when they disagree. Until then a sample can fail the hysteresis row without a circuit fault.
+
 ## False release at a large time step
 
 - Seen in the whole signoff run: `threshold` at ff_hot sample 8 found no crossing, and `trim` at tt sample 7 saw `vok` high at the start of a window at code 10000 and 0 C and then found no threshold. In the threshold case `vok` rose at 2.43 V near the end of the 1 ms ramp to 2.6 V, and `d` then sat 1.34 V above vdd for the rest of the run, which no physical state allows (the mirror's junction would carry milliamps).
