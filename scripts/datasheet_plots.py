@@ -39,6 +39,14 @@ def columns(path):
     return {name: [row[index] for row in values] for index, name in enumerate(names)}
 
 
+def finish(figure, axes, xlabel, ylabel, name):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, name)
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(DOC / name, dpi=100)
@@ -74,11 +82,7 @@ def codes(runs):
         chosen = sorted((row for row in rows if row["view"] == view), key=lambda row: int(row["code_value"]))
         axes.plot([int(row["code_value"]) for row in chosen], [float(row["vth_rise_v"]) for row in chosen], style,
                   markersize=4, label=view)
-    axes.set_xlabel("trim code (two's complement, trim4 is the sign)")
-    axes.set_ylabel("rising threshold at 27 C (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    save(figure, "threshold_codes.png")
+    finish(figure, axes, "trim code (two's complement, trim4 is the sign)", "rising threshold at 27 C (V)", "threshold_codes.png")
 
 
 def supply(runs):
@@ -89,11 +93,7 @@ def supply(runs):
     axes.plot(vdd[:top + 1], current[:top + 1], label="rising supply")
     axes.plot(vdd[top:], current[top:], "--", label="falling supply")
     axes.set_ylim(*CURRENT_AXIS)
-    axes.set_xlabel("vdd (V)")
-    axes.set_ylabel("supply current (uA)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    save(figure, "supply_current.png")
+    finish(figure, axes, "vdd (V)", "supply current (uA)", "supply_current.png")
 
 
 def waves(runs):
@@ -102,11 +102,7 @@ def waves(runs):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time_ms, table["v(vdd)"], label="vdd")
     axes.plot(time_ms, table["v(vok)"], label="vok")
-    axes.set_xlabel("time (ms)")
-    axes.set_ylabel("V")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    save(figure, "waves.png")
+    finish(figure, axes, "time (ms)", "V", "waves.png")
 
 
 def main():
