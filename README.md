@@ -105,7 +105,7 @@ The extracted run prints listed figures that no row judges:
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its last run, in doc/crossings.md, was made with the core extracted on commit 3191ad0, before the model bench existed, and met every other row at all eleven corners.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its run on commit 2f7d3ac (core extracted) met all 12 rows at all eleven corners in its spec group (the stretch row vth_drift aside, as above). Its fault group had not finished when this page was written, so doc/crossings.md, which scripts/crossings_table.py writes only from a finished run, still holds the run of commit 3191ad0.
 
 The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md). The longer mismatch run of `make sweeps` (32 samples at each corner) met vth_rise in every sample and hysteresis in all but one, ss_cold sample 26, where ngspice's measure read the falling threshold 73 mV high while the waveform shows a clean fall and 92.8 mV of hysteresis (doc/failures.md, still open). Two effects of a sagging Schmitt output remain open as well: an early release of up to 7 mV at some points of the temperature sweep, and a spread of 2.6 mV between benches at ss_cold (doc/failures.md).
 
@@ -162,7 +162,7 @@ Figures from the `model` bench of `signoff run signoff/disloc.toml` on commit 2f
 | ss_cold | 1.4495 | -3.494 | 1.0165 | 10.5, 11.4 | 3.0097 | 3.0088 | 0.90 | 0.40 | 1.74, 0.53 (code +0) |
 | ff_hot | 1.1341 | -3.446 | 1.0141 | 9.8, 10.6 | 2.9728 | 2.9744 | 1.66 | 1.45 | 0.97, 2.01 (code +1) |
 
-The model's falling threshold sat 10 to 15 mV above the transistors' until the buffer's feed pair was given its window (doc/failures.md): left on once released, it put the falling trip of `d` about 0.4 V under the rising one, which the model, with one trip level of `d` fitted each way from a static sweep, did not follow. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
+At the eleven corners of the crossings configuration (`signoff run signoff/crossings.toml` on the same commit) vth_error_mv reads 0.49 to 2.88 mV, worst at sf_hot, and the falling error 0.01 to 1.67 mV. The model's falling threshold sat 10 to 15 mV above the transistors' until the buffer's feed pair was given its window (doc/failures.md): left on once released, it put the falling trip of `d` about 0.4 V under the rising one, which the model, with one trip level of `d` fitted each way from a static sweep, did not follow. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
 
 ## Commands
 
