@@ -105,7 +105,7 @@ The extracted run prints listed figures that no row judges:
 
 On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its run on the circuits, benches and configuration of commit 2f7d3ac (core extracted) ended SIGNOFF PASS: all 12 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run. scripts/crossings_table.py wrote it after the run and names the commit checked out then, 6c9fb6f, which differs from 2f7d3ac only in documents and the page scripts.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its run on the circuits, benches and configuration of commit 2f7d3ac (core extracted) ended SIGNOFF PASS: all 12 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run. scripts/crossings_table.py wrote it after the run and names the commit checked out then, 6c9fb6f, which differs from 2f7d3ac only in documents, signoff/pending, the Makefile's sweeps target and the page and plot scripts.
 
 The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md). The longer mismatch run of `make sweeps` (32 samples at each corner) met vth_rise in every sample and hysteresis in all but one, ss_cold sample 26, where ngspice's measure read the falling threshold 73 mV high while the waveform shows a clean fall and 92.8 mV of hysteresis (doc/failures.md, still open). Two effects of a sagging Schmitt output remain open as well: an early release of up to 7 mV at some points of the temperature sweep, and a spread of 2.6 mV between benches at ss_cold (doc/failures.md).
 
