@@ -43,16 +43,15 @@ def read_values(paths):
         except OSError as error:
             raise Missing(f"cannot read {path}: {error.strerror}") from None
         lines += text if not lines else text[1:]
-    path = paths
     values = defaultdict(list)
     for entry in csv.DictReader(lines):
         corner = entry["where"].split()[0].rstrip(",")
         try:
             values[entry["row"], corner].append(float(entry["value"]))
         except ValueError:
-            raise Missing(f"{path}: {entry['value']!r} is not a number") from None
+            raise Missing(f"{paths}: {entry['value']!r} is not a number") from None
     if not values:
-        raise Missing(f"{path} holds no figures")
+        raise Missing(f"{paths} hold no figures")
     return values
 
 
