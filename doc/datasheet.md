@@ -9,6 +9,8 @@ Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-i
 - Supply 0 to 4.4 V, temperature 0 to 85 C
 - Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
 
+The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/disloc.toml` on commit 2f7d3ac with the core extracted, at the three corners and their mismatch samples.
+
 ## Pins
 
 | pin | direction | description |
