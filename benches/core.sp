@@ -23,7 +23,8 @@ xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * The hysteresis switch is held in lockout from the bench, so a static sweep gives the rising
 * threshold. A second core with nothing on its tap reads 1/N from the same resistor corner.
 xcore vdd vss tap lo g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
-xsense vdd vss g ce1 ce2 cr2t d disloc_sense
+xsense vdd vss g ce1 ce2 cr2t d share disloc_sense
+vshare share vdd 0
 xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock hold disloc_switch
 xref vdd vss rtap rlo rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
 xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock hold disloc_switch
@@ -76,12 +77,16 @@ while index < 3
     let ic = 100e-9
   end
 
-  * KIT COEFFICIENT BY HAND
-  * ngspice holds res_xhigh_po at its 27 C value, so every resistor, R2 with the rest, would
-  * be 1 + tc1 (T - 27) times larger on silicon. Ratios stay, and only the crossing current
-  * moves, so V_F is read again at the current scaled back by that factor.
-  let ikit = ic/(1 - 1.47e-3*(t - 27))
-  let icombined = ic/(1 - 2.47e-3*(t - 27))
+  * KIT COEFFICIENTS BY HAND
+  * ngspice holds res_xhigh_po at its 27 C value, so every resistor, R2 with the rest, would be
+  * (1 + tc1 (T - 25) + tc2 (T - 25)^2)/(1 + 2 tc1 + 4 tc2) times larger on silicon, with the
+  * cards' tnom of 25 C and tc2 = 2.7e-6/K^2. Ratios stay, and only the crossing current moves,
+  * so V_F is read again at the current scaled back by that factor.
+  let dt = t - 25
+  let kit_factor = (1 - 1.47e-3*dt + 2.7e-6*dt*dt)/(1 - 1.47e-3*2 + 2.7e-6*4)
+  let combined_factor = (1 - 2.47e-3*dt + 2.7e-6*dt*dt)/(1 - 2.47e-3*2 + 2.7e-6*4)
+  let ikit = ic/kit_factor
+  let icombined = ic/combined_factor
   let ihigh = ic*1.2
   let ilow = ic/1.2
   let vfkit = -1
@@ -134,8 +139,8 @@ while index < 3
 end
 
 * SLOPES, SHARE AND ROOM
-* bracket_slope_mv_per_k carries the per-device card's tc1 of -1.47e-3/K, which R1 nulls.
-* The combined card's -2.47e-3/K and the simulator's own (none) are printed beside it.
+* bracket_slope_mv_per_k carries the per-device card's tc1 of -1.47e-3/K and tc2, which R1
+* nulls. The combined card's -2.47e-3/K and the simulator's own (none) are printed beside it.
 let failed = failures[0]
 if failed > 0
   echo "error: $&failed measurements failed, no figures printed"

@@ -6,10 +6,11 @@ Disloc low-supply hold on a power-up ramp and a slow fall
 * Wired as in the top, except that the buffer takes its supply through vmeter. Once released
 * its stages rest at the rails, so the meter reads the hold's own current.
 xcore vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
-xsense vdd vss g e1 e2 r2t d disloc_sense
+xsense vdd vss g e1 e2 r2t d shareout disloc_sense
 xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 trim4 trim3 trim2 trim1 trim0 lock hold disloc_switch
-xbuffer buffer vss d lo g vok lock hold disloc_buffer
+xbuffer buffer vss d share g vok lock hold disloc_buffer
 vmeter vdd buffer 0
+vshare shareout share 0
 cwd d vss 5f
 cwg g vss 10f
 cwt tap vss 10f
@@ -29,7 +30,7 @@ vground vss 0 0
 .include $ROOT/benches/code00000.sp
 
 .control
-save v(vdd) v(hold) i(vmeter)
+save v(vdd) v(hold) v(vok) i(vmeter) i(vshare)
 let stop = ramp + 42m
 tran 2u $&stop 0 5u uic
 
@@ -72,10 +73,6 @@ if release_index < 0
   echo "ERROR: the hold never released on the rising ramp"
   quit 1
 end
-if reengage_index < 0
-  echo "ERROR: the hold never engaged again on the falling supply"
-  quit 1
-end
 if engage_index >= release_index
   echo "ERROR: the hold was not above half supply before its release"
   quit 1
@@ -84,7 +81,8 @@ end
 * CURRENT ONCE RELEASED
 let window_start = ramp + 1.5m
 let window_end = ramp + 2m
-meas tran buffer_current avg i(vmeter) from=$&window_start to=$&window_end
+let hold_supply = i(vmeter) + i(vshare)
+meas tran buffer_current avg hold_supply from=$&window_start to=$&window_end
 meas tran hold_top min v(hold) from=$&window_start to=$&window_end
 if hold_top > 0.1
   echo "ERROR: the hold is not released at the top of the ramp"
@@ -94,7 +92,23 @@ end
 let hold_engage_v = supply_level[engage_index]
 let hold_release_v = supply_level[release_index]
 let hold_current_na = buffer_current*1e9
-let hold_reengage_v = supply_level[reengage_index]
-print hold_engage_v hold_release_v hold_current_na hold_reengage_v
+* A hold that does not engage again on the fall reads 0 V. The highest vok from 2.5 V down
+* to 0.6 V on the fall then shows whether the main path kept the lockout without it.
+let hold_reengage_v = 0
+if reengage_index > 0
+  let hold_reengage_v = supply_level[reengage_index]
+else
+  echo "the hold did not engage again on the falling supply"
+end
+let fall_start = -1
+let fall_end = -1
+meas tran fall_start when v(vdd)=2.5 fall=1
+meas tran fall_end when v(vdd)=0.6 fall=1
+if fall_start lt 0 or fall_end lt 0
+  echo "ERROR: fall_vok_max_v, the supply did not fall through 2.5 V and 0.6 V"
+  quit 1
+end
+meas tran fall_vok_max_v max v(vok) from=$&fall_start to=$&fall_end
+print hold_engage_v hold_release_v hold_current_na hold_reengage_v fall_vok_max_v
 .endc
 .end

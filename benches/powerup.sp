@@ -44,11 +44,11 @@ tran 100u 426m 0 200u uic
 let above = v(vok) - 0.5*v(vdd)
 let time_rise = -1
 meas tran time_rise when above=0 rise=1 td=1m
-if time_rise lt 0
+if time_rise lt 1m
   echo "ERROR: vth_static_v, vok never rose on the slow ramp to 3.45 V"
   quit 1
 end
-meas tran vth_rise find v(vdd) at=time_rise
+let vth_rise = 2.6 + (time_rise - 1m)*2
 let vth_edge = vth_rise - 0.025
 let vth_static_v = vth_rise
 print vth_static_v
@@ -137,6 +137,21 @@ foreach case 0 1 2
     print hold_release_{$tag}_v
   else
     echo "ERROR: hold_release_{$tag}_v, the hold never rose above half supply and fell again"
+  end
+
+* Delay from the top of the 10 us ramp to the release, where the supply ends above the threshold
+  if $case eq 0
+    if $static lt corner_supply
+      let half = v(vok) - 0.5*v(vdd)
+      let time_vok = -1
+      meas tran time_vok when half=0 rise=1 from=$&time_start
+      if time_vok lt 0
+        echo "ERROR: release_delay_10us_us, vok never rose after the 10 us ramp"
+        quit 1
+      end
+      let release_delay_10us_us = (time_vok - 10e-6 - ramp_times[0])*1e6
+      print release_delay_10us_us
+    end
   end
 
 * d above vdd

@@ -29,13 +29,14 @@ let above = v(vok) - 0.5*v(vdd)
 let time_rise = -1
 let time_fall = -1
 meas tran time_rise when above=0 rise=1 td=1m
-meas tran time_fall when above=0 fall=1 td=1m
-if time_rise lt 0 or time_fall lt 0
+meas tran time_fall when above=0 fall=last td=426m
+if time_rise lt 1m or time_rise gt 426m or time_fall lt 426m
   echo "ERROR: response_us, no threshold found on the slow triangle"
   quit 1
 end
-meas tran vth_rise find v(vdd) at=time_rise
-meas tran vth_fall find v(vdd) at=time_fall
+* Thresholds from the triangle's equation at the crossing times
+let vth_rise = 2.6 + (time_rise - 1m)*2
+let vth_fall = 3.45 - (time_fall - 426m)*2
 set rising = $&vth_rise
 set falling = $&vth_fall
 
@@ -45,6 +46,7 @@ alterparam slow = 0
 alterparam rise = $rising
 alterparam fall = $falling
 reset
+save v(vdd) v(vok) v(xdut.d)
 tran 1u 9m 0 2u uic
 let above = v(vok) - 0.5*v(vdd)
 let time_up = -1
@@ -59,5 +61,11 @@ let response_us = (time_up - 3.0005m)*1e6
 print response_us
 let response_us = (time_down - 8.0005m)*1e6
 print response_us
+
+* d AFTER EACH EDGE
+* Lowest d from the release to the visit, and highest from the lockout to the end
+meas tran d_low_after_release_v min v(xdut.d) from=$&time_up to=3.5m
+meas tran d_high_after_lockout_v max v(xdut.d) from=$&time_down to=9m
+print d_low_after_release_v d_high_after_lockout_v
 .endc
 .end

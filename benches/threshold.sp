@@ -21,13 +21,27 @@ tran 100u 854m 0 200u uic
 * can never stand for it. A corner supply below 3.45 V makes its own dip between the ramps,
 * which the second ramp starts from.
 let above = v(vok) - 0.5*v(vdd)
+let time_rise = -1
+let time_fall = -1
 meas tran time_rise when above=0 rise=1 td=1m
 meas tran time_fall when above=0 fall=last td=429m
+if time_rise lt 1m or time_rise gt 426m or time_fall lt 429m
+  echo "ERROR: vth_rise_v, no crossing on the slow ramps"
+  quit 1
+end
+
+* Each threshold is the ramp's supply at the crossing time. The measured supply must agree
+* within 2 mV: a find at a time has returned a supply from tens of milliseconds earlier.
+let vth_rise_v = 2.6 + (time_rise - 1m)*2
+let vth_fall_v = 3.45 - (time_fall - 429m)*2
 meas tran vth_rise find v(vdd) at=time_rise
 meas tran vth_fall find v(vdd) at=time_fall
-let vth_rise_v = vth_rise
-let vth_fall_v = vth_fall
-let hysteresis_v = vth_rise - vth_fall
+if abs(vth_rise - vth_rise_v) gt 2m or abs(vth_fall - vth_fall_v) gt 2m
+  echo "ERROR: vth_rise_v, the supply read at a crossing differs from the ramp's by over 2 mV"
+  print vth_rise vth_rise_v vth_fall vth_fall_v
+  quit 1
+end
+let hysteresis_v = vth_rise_v - vth_fall_v
 print vth_rise_v vth_fall_v hysteresis_v
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt disloc_sense vdd vss g e1 e2 r2t d
+.subckt disloc_sense vdd vss g e1 e2 r2t d share
 
 * FOLLOWERS
 * Each sits in its own isolated p-well with bulk on source, because body effect would add
@@ -12,9 +12,9 @@ xmn3 d g r2t r2t sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 
 * Each p-well is the 40 x 20.58 um diffusion grown by 0.34 um (difftap.9), 40.68 x 21.26 um. The
 * deep n-well runs 1.03 um past it under the n-well ring (nwell.6), 42.74 x 23.32 um = 996.70 um2,
 * and the ring ends 0.4 um further out (nwell.5), 2 (43.54 + 24.12) = 135.32 um of sidewall.
-* The p-well to deep n-well diode (pw2dn, 864.86 um2 and 123.88 um, about 0.21 pF at 3 V) is left
-* out. The kit's combined card gives it a series resistance of 9e-10 ohm um2, about 1e-12 ohm here,
-* and ngspice then finds false operating points and aborts transients at every emitter it sits on.
+xdw1 e1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=864.86 perim=123.88
+xdw2 e2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=864.86 perim=123.88
+xdw3 r2t vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=864.86 perim=123.88
 xds1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
 xds2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
 xds3 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
@@ -33,4 +33,14 @@ xmp2c p2b mirror p2c vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 p
 xmp2d p2c mirror p2d vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xmp2e p2d mirror d vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
+* BLOCKER
+* Feeds MN2 from vdd while vdd is within about a volt of g, so the mirror carries no current.
+* After a fast fall g stays high, and without xmb the mirror node would drop under e2, MN2 would
+* drain e2, and the mirror would surge into d when the supply returns. Off once vdd - g > 1.2 V.
+xmb vdd g mirror vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SHARE
+xmp3 share mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; copy of I2, W/L of the 5/100 stack
+
 .ends disloc_sense
+

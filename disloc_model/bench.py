@@ -64,7 +64,7 @@ def segments(header, netlist):
              f"let current = {CURRENT:g}"]
     lines += ["alter itop dc = $&current", "op"]
     lines += [f"let {name} = (v({upper}) - v({lower}))/current" for name, upper, lower in zip(TOP_SEGMENTS, top, top[1:])]
-    lines += ["let r_bot = v(tap)/current", "let lo_fraction = v(lo)/v(cvdd)", f"print {' '.join(TOP_SEGMENTS)} r_bot lo_fraction"]
+    lines += ["let r_bot = v(tap)/current", f"print {' '.join(TOP_SEGMENTS)} r_bot"]
     lines += ["alter itop dc = 0", "alter ibranch dc = $&current", "op"]
     lines += [f"let {name} = (v({upper}) - v({lower}))/current" for name, lower, upper in zip(TWIN_SEGMENTS, twins, twins[1:])]
     lines += [f"print {' '.join(TWIN_SEGMENTS)}", "alter ibranch dc = 0", "alter iptat dc = $&current", "op",
@@ -72,12 +72,12 @@ def segments(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def buffer_trip(header, netlist, supply, lo_fraction, vf):
+def buffer_trip(header, netlist, supply, vf):
     """Level of d at which the buffer alone switches vok, rising and falling."""
     lines = [head(header, netlist, "Disloc model: buffer trip level"),
-             "xbuffer vdd vss d lo g vok lock hold disloc_buffer",
+             "xbuffer vdd vss d share g vok lock hold disloc_buffer",
              f"vsupply vdd 0 {supply:.6f}", "vground vss 0 0", "vd d 0 0",
-             f"elo lo 0 vdd 0 {lo_fraction:.6f}", f"vg g 0 {vf:.6f}", "cload vok vss 1p", ".control",
+             "vshare share vdd 0", f"vg g 0 {vf:.6f}", "cload vok vss 1p", ".control",
              f"dc vd 0.5 {supply:.4f} 5m", "let above = v(vok) - 0.5*v(vdd)", "meas dc m_rise when above=0 rise=1",
              "let d_rise = m_rise", "print d_rise",
              f"dc vd {supply:.4f} 0.5 -5m", "let above = v(vok) - 0.5*v(vdd)", "meas dc m_fall when above=0 fall=1",
@@ -97,7 +97,7 @@ def sense_static(header, netlist, edge, d_trip, guess):
     """Supply at which d of the core and the sense reaches the buffer's trip level."""
     start, stop, step, direction = (guess - 0.08, guess + 0.08, "0.5m", "rise") if edge == "rise" else (guess + 0.08, guess - 0.08, "-0.5m", "fall")
     lines = [head(header, netlist, "Disloc model: static decision"), TIES[edge],
-             "xsense vdd vss g e1 e2 r2t d disloc_sense", "cd d vss 20f",
+             "xsense vdd vss g e1 e2 r2t d share disloc_sense", "vshare share vdd 0", "cd d vss 20f",
              "vsupply vdd 0 {vdd}", "vground vss 0 0", ".control",
              f"dc vsupply {start:.4f} {stop:.4f} {step}",
              f"meas dc m_static when v(d)={d_trip:.6f} {direction}=1",
@@ -126,8 +126,7 @@ def model_top(folder, card):
 
 def fit(folder, header, netlist, corner_temp):
     diodes = run(folder, "composite", composite(header, netlist), [f"{kind}_{index}" for index in range(3) for kind in ("ic", "vf")])
-    resistors = run(folder, "segments", segments(header, netlist), [*TOP_SEGMENTS, "r_bot", "lo_fraction", *TWIN_SEGMENTS, "r_2"])
-    lo_fraction = resistors.pop("lo_fraction")
+    resistors = run(folder, "segments", segments(header, netlist), [*TOP_SEGMENTS, "r_bot", *TWIN_SEGMENTS, "r_2"])
     if any(value <= 0 for value in resistors.values()):
         raise FitError(f"a core segment reads zero or negative: {resistors}")
 
@@ -141,8 +140,8 @@ def fit(folder, header, netlist, corner_temp):
 
     rise_guess = ideal.ratio_n() * ideal.bracket(corner_temp)
     fall_guess = ideal.ratio_n(True) * ideal.bracket(corner_temp, True)
-    trip_rise = run(folder, "buffer_rise", buffer_trip(header, netlist, rise_guess, lo_fraction, vf), ["d_rise"])["d_rise"]
-    trip_fall = run(folder, "buffer_fall", buffer_trip(header, netlist, fall_guess, lo_fraction, vf), ["d_fall"])["d_fall"]
+    trip_rise = run(folder, "buffer_rise", buffer_trip(header, netlist, rise_guess, vf), ["d_rise"])["d_rise"]
+    trip_fall = run(folder, "buffer_fall", buffer_trip(header, netlist, fall_guess, vf), ["d_fall"])["d_fall"]
     static = {**run(folder, "static_rise", sense_static(header, netlist, "rise", trip_rise, rise_guess), ["static_rise"]),
               **run(folder, "static_fall", sense_static(header, netlist, "fall", trip_fall, fall_guess), ["static_fall"])}
     v_off_rise, v_off_fall = offsets(static["static_rise"], static["static_fall"], ideal.ratio_n(), ideal.ratio_n(True),

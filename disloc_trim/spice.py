@@ -164,7 +164,14 @@ def kit_header(process="tt", res="typ", cap="typ", seed=1, temp=27.0, vdd=3.6, o
     for path in re.findall(r"(?m)^\.include (\S+)", text):
         if not Path(path).is_file():
             raise TrimError(f"the kit has no {path} for process {process}, res {res} and cap {cap} (res and cap go both typ, or both high or low)")
-    lines = text.split("\n") + [f".option seed={int(seed)} {options}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
+    # The follower wells' pw2dn junctions, as signoff/disloc.toml loads them
+    wells = [Path(root, "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"),
+             Path(__file__).resolve().parents[1] / "circuits/disloc_pw2dn.spice"]
+    for path in wells:
+        if not path.is_file():
+            raise TrimError(f"{path} does not exist, and disloc_sense needs it for its well junctions")
+    lines = text.split("\n") + [f".include {path}" for path in wells]
+    lines += [f".option seed={int(seed)} {options}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
