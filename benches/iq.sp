@@ -95,7 +95,7 @@ if time_rise lt 0
   echo "ERROR: iq_staircase_max_ua, vok never rose on the slow ramp to 3.45 V"
   set failed = 1
 else
-  meas tran vth_rise find v(vdd) at=time_rise
+  let vth_rise = 2.6 + (time_rise - 1m)*2
   set threshold = $&vth_rise
 end
 
@@ -170,7 +170,8 @@ if time_fall lt 0
   echo "ERROR: iq_above_falling_ua, vok never fell on the slow fall to 2.6 V"
   quit 1
 end
-meas tran vth_fall find v(vdd) at=time_fall
+* Thresholds come from the ramps' equations, as in the threshold bench
+let vth_fall = 3.45 - (time_fall - 5m)*2
 set falling_threshold = $&vth_fall
 echo "falling threshold at $falling_threshold V"
 

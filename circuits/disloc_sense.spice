@@ -20,18 +20,10 @@ xds2 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.3
 xds3 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=996.70 perim=135.32
 
 * MIRROR
-* Five w=5 l=20 in series act as one 5/100 device, 500 um2 in strong inversion
+* Each side is five w=5 l=20 in series, one 5/100 device of 500 um2 in strong inversion
 * (0.4 V overdrive at 0.1 uA), for 0.3 % current mismatch.
-xmp1a vdd mirror p1a vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp1b p1a mirror p1b vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp1c p1b mirror p1c vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp1d p1c mirror p1d vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp1e p1d mirror mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2a vdd mirror p2a vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2b p2a mirror p2b vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2c p2b mirror p2c vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2d p2c mirror p2d vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xmp2e p2d mirror d vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmp1 vdd mirror mirror vdd disloc_sense_stack
+xmp2 vdd mirror d vdd disloc_sense_stack
 
 * BLOCKER
 * Feeds MN2 from vdd while vdd is within about a volt of g, so the mirror carries no current.
@@ -44,3 +36,10 @@ xmp3 share mirror vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 
 .ends disloc_sense
 
+.subckt disloc_sense_stack top gate bottom well
+xp1 top gate p1 well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp2 p1 gate p2 well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp3 p2 gate p3 well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp4 p3 gate p4 well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xp5 p4 gate bottom well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.6 ps=10.6
+.ends disloc_sense_stack

@@ -32,7 +32,7 @@ When `vok` goes high a switch shorts the hysteresis segment at the top of the di
 
 The trim code switches segments of the top resistor in steps of about 0.61 % of the threshold, from -16 to +15 steps. Every top segment has a twin in R1, switched the other way, so that R1 + R_th and the temperature null barely move with the code.
 
-Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in the buffer keeps `vok` low and clamps `d` until the supply passes 1.5 to 2.4 V, depending on the corner, which is always below the lowest falling threshold. A fall detector engages the hold again within microseconds when the supply drops fast.
+Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in the buffer keeps `vok` low and clamps `d` until the mirror carries more current than a small sink set by `g`, which happens between 1.6 and 2.3 V depending on the corner, always below the lowest falling threshold. When the supply drops fast, a blocker idles the mirror and the hold engages again within about 20 us.
 
 ## Electrical characteristics
 

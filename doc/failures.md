@@ -6,14 +6,16 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen in the `core` bench: a lone res_xhigh_po (w=1.41, l=100) reads 147.76 kOhm at 0, 27 and 85 C.
 - Cause: the body resistor of the kit's combined subcircuit is a behavioural `r=` expression, and ngspice applies no model temperature coefficient to it. The kit's two cards also disagree. The per-device card puts tc1 = -1.47e-3/K on the body, and the combined card gives -1.47e-3 - 5e-7 R_sheet, which is -2.47e-3/K at 2000 Ohm/sq.
-- Fix: we take -1.47e-3/K as the kit's value. (R1 + R_th)/R2 = 18.66 nulls the bracket slope with it, and the `core` bench prints the slope for both values and with none. At tt these are -0.001, +0.095 and -0.135 mV/K, and +0.006, +0.102 and -0.128 mV/K with the drawn core ((R1 + R_th)/R2 = 18.70, extracted). The simulated bracket therefore falls by about 0.135 mV/K (0.17 mV/K at vdd), which silicon should not show, and the `trim` bench's drift figures carry that difference.
+- Fix: we take the per-device card as the kit's value, with tc1 = -1.47e-3/K and tc2 = 2.7e-6/K² about its tnom of 25 C. (R1 + R_th)/R2 = 18.66 nulls the bracket slope with it, and the `core` bench prints the slope for both cards and with none. With the drawn core extracted these are -0.006, +0.090 and -0.130 mV/K at tt, -0.035, +0.061 and -0.158 at ss_cold and +0.028, +0.124 and -0.096 at ff_hot (`signoff sim signoff/disloc.toml core --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-26). The simulated bracket therefore falls by about 0.13 mV/K (0.17 mV/K at vdd), which silicon should not show, and the `trim` bench's drift figures carry that difference.
+- Until tc2 was added the hand-applied factor carried tc1 alone about 27 C, which gave +0.006 mV/K at tt.
 - First cut: the null was set with -2.47e-3/K, about 0.1 mV/K at vdd away from the per-device card.
 
 ## p-well junction diode breaks ngspice
 
 - Seen while adding the follower wells to `disloc_sense`: a 100 nA pnp emitter with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn on it read 0.7703 V at 50 nA and 0.7704 V at 150 nA, the `core` bench found a false operating point (e1 at 0.05 V), and the `threshold` bench aborted with "Timestep too small" at tt.
 - Cause: the combined card sets rs = 900e-12, which the instance area divides to about 1e-12 Ohm at the drawn well (864.86 um2). The internal node then carries a conductance near 1e12 S beside nanoamp branches.
-- Fix: none in the schematic. The deep n-well to substrate diodes (ps2dn) are placed, the p-well to deep n-well junctions are left out, and the item stays open in signoff/pending as a tool limitation. The `wells` bench stands in with a kit MIM capacitor of the junction's zero-bias value from each of e1, e2 and r2t to vdd.
+- Fix: the junctions use the kit's pw2dn card without series resistance (parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor under libs.tech/ngspice). signoff/disloc.toml loads it and circuits/disloc_pw2dn.spice, which defines the two scale parameters the card reads from the corner's pw2dn capacitance and wraps its diode model in a subcircuit of the card's name, because signoff turns every `sky130_fd_pr__` line of a cell into a subcircuit instance. Every bench of the three corners ran with them (2026-12-26), and the `wells` bench, which stood in with MIM capacitors, is gone.
+- Until then the p-well junctions were left out, and the item stood in signoff/pending as a tool limitation.
 
 ## False operating point at 0 V supply
 
@@ -97,17 +99,17 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Cause: while `d` falls slowly, `x1` lingers near mid-supply and the Schmitt output `y` sags before it snaps. The feed window's pull-up followed `y`, so it reopened the feed pair, whose full pull-down on `x1` held the released state until `d` had fallen about 0.4 V further. A waveform of the 55 C point shows `window` at 2.87 V while `vok` was still high.
 - Fix: both windows follow `released`, an inverter of `lock` that switches with `vok`, so a window moves only once the output has. The 55 C point then falls at 2.8845 V, on the smooth curve.
 
-## Rising threshold moved by a sagging Schmitt output (open)
+## Rising threshold moved by a sagging Schmitt output
 
 - Seen in the temperature sweep of `make sweeps` at ff_hot on commit 2f7d3ac (core extracted, no mismatch): at the trimmed code the rising threshold at 35 C lies 7 mV under its neighbours, and at ss_cold the `threshold` bench reads the rising threshold 2.6 mV under the `step` and `iq` benches, which drive the same slow ramp.
 - Cause, not yet shown on a waveform: the feed pair's first gate still follows `y`. While `d` rises slowly `x1` lingers near mid-supply and `y` sags upwards, and with `window` high through the lockout the pair then pulls `x1` down early, at a moment that depends on the solver's steps.
-- Fix, not made yet: the first gate of the feed pair on `released` as well, so that the pair acts only inside its window after a release.
+- Closed by the second form of the decision path, which has no feed pair. The temperature sweep has not been run again on it.
 
-## Falling threshold misread by the measure (open)
+## Falling threshold misread by the measure
 
 - Seen in the longer mismatch run of `make sweeps` (doc/sweeps.md): ss_cold sample 26 printed a hysteresis of 19.1 mV, outside the specification's 70 to 130 mV. Samples 17 to 32 are beyond the 16 that CI runs.
 - Cause, as far as it was followed: the waveform of the same deck, written with wrdata, has one falling edge of `vok`, at 2.933 V and 0.6874 s, which gives 92.8 mV. The bench's `meas tran time_fall` finds that time, but `meas tran vth_fall find v(vdd) at=time_fall` returns 3.0069 V, the supply of 37 ms earlier, and a `find ... when` form returns the same. The run is repeatable, so it is ngspice's measure on this vector and not a state of the circuit. Why the measure misreads here has not been found.
-- Fix, not made yet: the threshold bench should take the falling threshold from the ramp's own equation at time_fall, or check the measure against it and stop with an error when they disagree. Until then a sample can fail the hysteresis row without a circuit fault.
+- Fix: the `threshold` bench takes both thresholds from the ramp's equation at the crossing times and stops with an error when the measured supply differs by more than 2 mV. The `step`, `powerup` and `ripple` benches use the equation as well. The 32-sample run has not been repeated since.
 
 ## False release at a large time step
 
@@ -117,7 +119,7 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 ## Pin pull-downs draw microamps from a driven pin at low supply
 
-- Seen in the review of the hold as built (R16): while the hold is engaged, each 0.42/4 pull-down sinks 4.5 to 8.1 uA from a trim pin driven high at 2.0 V, about 27 uA at code 01111 at tt.
+- Seen in the review of the hold as built (H2): while the hold is engaged, each 0.42/4 pull-down sinks 4.5 to 8.1 uA from a trim pin driven high at 2.0 V, about 27 uA at code 01111 at tt.
 - Cause: the pull-downs are sized to empty a floating pin quickly, and their gate is the hold node, near vdd while engaged.
 - Trial: three 0.42/20 in series cut the current to under 1 uA per pin at 2.4 V (ff, 0 C), but their 126 um2 of gate on the hold node moved the hold's release at ss_cold from 2.27 V to 1.34 V on the 1 ms ramp, so the trial was taken out.
 - Trial: a 0.42/1 NMOS gated by the pin's inverse `t*n` in series with each pull-down. On a 10 us ramp at tt an open pin rose to 1.72 V and sat at its trip until the hold let go, because `t*n` carries the switch gates and lags a fast ramp, so the pull-down was off while the ramp coupled the pin up.
@@ -159,3 +161,28 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen with the planted twin switch fault (tests/faults/twin_switch_sense.patch) on the first model bench: the offset was measured through disloc_switch, so the shorted twin moved the offset with the transistors' threshold, and the model still agreed.
 - Cause: an offset fitted on the blocks that carry the fault follows the fault.
 - Fix: the static sweep ties the core's ports as the switches should, so the switches stay outside the offset. The same fault then gives a model error of 29.3 mV at tt (`signoff sim signoff/disloc.toml model --corner tt` on a patched copy), against 1.8 mV without it.
+
+## Second form, attempt 1: hold kept released through a fast brown-out
+
+- Seen with the first cut of the second form (the hold lets go once a copy of I2 on `share` beats a sink on `g`, no fall detector, 5x5 um MIM on `share`): brownout_hold read 2.50 V at tt. Through a 10 us fall from 3.6 V to 1.0 V `share` stayed near vdd and `vok` sat at 1.0 V, and on the 10 us return to 2.5 V `d` rose to 2.37 V and `vok` pulsed high. On the 0.1 V/ms fall of the `hold` bench the hold never engaged again at fs and ss at 85 C.
+- Cause: on a fast fall the mirror's gate node follows vdd down through the gate capacitance of MP1 and MP2 while `g` stays near 1 V, so it falls under e2. MN2 then conducts backwards and drains e2 to about 0.05 V. The mirror does carry current, into e2, so `share` stays high and the hold stays released, while the first stage cannot read `d` at 1.0 V. When the supply returns, MN2 recharges e2 through the mirror and the surge lifts `d`. A trial that forced `share` low in the dip still pulsed, because the surge raised `share` and released the hold on the way up.
+- Fix (attempt 2): the blocker `xmb` in disloc_sense, an NMOS from vdd to the mirror node with its gate on `g`. While vdd is within about a volt of `g`, which after a fast fall is the case, it feeds MN2 from vdd, so the mirror node stays near `g` - V_tn, e2 stays up and the mirror carries nothing, and `share` falls. In normal operation its gate is over 1 V under its source. The brownout row then read under 20 uV at tt, ss_cold, ff_hot, sf and fs at 0 and 85 C, ss at 85 C and ff at 0 C (probe decks, 2026-12-26).
+
+## Second form, attempt 2: late engage on the 1 ms ramp without the share capacitor
+
+- Seen when the 5x5 um MIM on `share` was taken out to let `share` fall faster in a dip: the hold engaged at 1.24 V at ss_cold and 1.35 V at sf_cold on the 1 ms ramp, and `vok` followed vdd from 1.1 to 1.3 V at sf_cold.
+- Cause: at that supply both drivers of `share` are subthreshold and the ramp couples `share` up to about 0.4 V, while the hold's PMOS needs vdd - `share` above |V_tp|. The first stage reads a release there, because its PMOS cannot pull `x1` up either.
+- Fix: a 3x3 um MIM, which holds `share` near vss through the ramp. The hold then engages at 0.51 to 1.05 V on the 1 ms ramp at nine corners, and still within about 20 us of a fast fall (`hold` bench and brownout probe decks, 2026-12-26).
+
+## Second form: chatter at a slow release after a dip
+
+- Seen in the `cycle` bench at ss_cold once the p-well junctions were in: six output edges and two state errors. At the release after the dip to 1.0 V, `x1` fell to 0.81 V, crept back to 1.34 V and `vok` was high for about 2 us before the final release 11 us later.
+- Cause: while `d` rises slowly, `x1` settles where the limited pull-down of about 100 nA meets the input PMOS, and a plain inverter after it had its trip at that level.
+- Fix: the second stage is a Schmitt trigger again, as in the first form. The buffer holds 43 devices.
+- A probe deck without signoff's spice init (`set ngbehavior=hsa`) gave four clean edges on the same netlist, so scratch decks now load that init.
+
+## Hold not engaged again on a slow fall at fs and 85 C (open)
+
+- Seen in the `hold` bench at fs_hot (0.1 V/ms fall from 4.4 V): the hold stays released down to 0 V, so hold_reengage_v reads 0. `vok` stays under 10 uV from 2.5 V down to 0.6 V on the same fall (fall_vok_max_v), and `d` stays low with `x1` at vdd down to 0.6 V (probe deck).
+- Cause: with fast PMOS and slow NMOS at 85 C the copy of I2 stays above the released sink down to 0.6 V, and the blocker does not act on a slow fall, where `g` follows the tap at 0.78 of vdd.
+- Status: the main path keeps the lockout on its own down to 0.6 V, so no release pulse follows, but the hold's fourth requirement is met only through the path at this corner. A stronger released sink raises the hold's released current, which reaches 23.7 nA at ff and 0 C against its 30 nA limit.
