@@ -20,16 +20,15 @@ xclampd clamp clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.4
 xhy y hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; beats xs1p and xs2p at 1 V
 
 * INPUT STAGE
-xp0 ps d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Released, xbyp opens and the stage current, at most the limiter's, drops about 0.2 V across
+* xrs, so d must fall that much further before x1 rises again. Regeneration at d, static.
+xrs vdd top vss sky130_fd_pr__res_xhigh_po w=0.35 l=350   ; 2 MOhm
+xbyp top y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0 ps d top vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 x1 d ps vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlima x1 g lim vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; crossing current near 100 nA
 xlimb lim g nin vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnin nin d vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* REGENERATION AT d
-* The edge of y moves d by about 0.4 V the same way, so the dip of d when the hysteresis switch
-* closes, and supply ripple, cannot undo the decision before the mirror follows the tap.
-xkick d y sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5   ; 4.5 fF, response 40 us at worst
 
 * SECOND STAGE
 * A Schmitt trigger, because x1 lingers near mid-supply while d crosses slowly.

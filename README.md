@@ -4,7 +4,7 @@ Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powe
 
 The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
 
-Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout. The hold compares a copy of the mirror current I2 with a sink whose gates sit on `g`. At picoamp sense currents the sink wins, because MN2 has a pnp under it and the sink does not, and the hold lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V depending on the corner and always below the lowest falling threshold. While it is engaged a clamp holds `d` low. After a fast fall `g` stays high for tens of microseconds, and a blocker NMOS from vdd to the mirror node then keeps the mirror idle, so the hold engages again and no surge reaches `d` when the supply returns. No window or delay in the decision path is timed by a current into a capacitor. The first stage regenerates at `d` with its own feedback, so the dip of `d` when the hysteresis switch closes cannot undo a release.
+Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout. The hold compares a copy of the mirror current I2 with a sink whose gates sit on `g`. At picoamp sense currents the sink wins, because MN2 has a pnp under it and the sink does not, and the hold lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V depending on the corner and always below the lowest falling threshold. While it is engaged a clamp holds `d` low. After a fast fall `g` stays high for tens of microseconds, and a blocker NMOS from vdd to the mirror node then keeps the mirror idle, so the hold engages again and no surge reaches `d` when the supply returns. No window or delay in the decision path is timed by a current into a capacitor. A small capacitor from the second stage's output back to `d` regenerates at `d`, so the dip of `d` when the hysteresis switch closes, and supply ripple, cannot undo a decision.
 
 ## Block diagram
 
@@ -25,61 +25,63 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 | disloc_core | circuits/disloc_core.spice (typed by scripts/core_units.py), layout/disloc_core.tcl | Q1, Q2, Q3 (1:1:8 W3p40L3p40 units), R1 with its twins, R2 and the divider with trim and hysteresis segments and the `lo` tap (no longer used outside the core), drawn |
 | disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their p-well and deep n-well junctions, the PMOS mirror MP1 and MP2 (five 5/20 in series each), the copy of I2 on `share` and the blocker on the mirror node |
 | disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments and their twins, and one pin input subcircuit for each trim pin (inverters, keeper, and a pull-down that acts while the hold is engaged on a pin that reads low) |
-| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage with feedback at `d`, Schmitt second stage, `lock` and `vok` drivers, 43 devices |
+| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage, a 4.5 fF kick from `y` back to `d`, Schmitt second stage, `lock` and `vok` drivers, 42 devices |
 | disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads between them |
 
 ## Results
 
-Every figure below comes from runs of commit 2f7d3ac, whose circuits, benches and configuration are those of this file's commit. They were made on 2026-12-25 outside CI:
-- extracted: `signoff run signoff/disloc.toml` (SIGNOFF PASS), with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout.
-- schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout pins model --schematic`, the same benches with the core's schematic.
-- model: the `model` bench of the extracted run. It fits the Verilog-A model at each corner and runs the `threshold` bench and the trim check on it (no mismatch). Rows on the output's timing, current and low-supply behaviour are not modelled.
+Every figure below comes from runs of commit 5ec4ec2, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-26 outside CI:
+- extracted and model: `signoff run signoff/crossings.toml` (SIGNOFF PASS, doc/crossings.md), whose tt, ss_cold and ff_hot are the corners and samples of signoff/disloc.toml, with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout. The model view is that run's `model` bench, which fits the Verilog-A model at each corner and runs the `threshold` bench and the trim check on it (no mismatch).
+- schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout pins ripple model --schematic`, the same benches with the core's schematic.
 
-Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hysteresis show the mean minus and plus 3 sigma, vth_trimmed the range over every sample and temperature, and a row with one limit its worst figure. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). The table is typed by `python3 scripts/results_table.py signoff/disloc.toml schematic VALUES.csv extracted VALUES.csv model RUN` from the runs' spec/values.csv and the model bench's log.
+Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hysteresis show the mean minus and plus 3 sigma, vth_trimmed the range over every sample and temperature, and a row with one limit its worst figure. Corners are tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). The table is typed by `python3 scripts/results_table.py signoff/disloc.toml schematic VALUES.csv extracted VALUES.csv model RUN` from the runs' spec/values.csv and the run folder of the model bench.
 
 | row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise (V) | 2.75 to 3.25 | schematic | 2.911 to 3.098 | 2.928 to 3.12 | 2.896 to 3.079 |
-|  |  | extracted | 2.909 to 3.099 | 2.926 to 3.121 | 2.892 to 3.08 |
-|  |  | model | 2.991 | 3.01 | 2.973 |
-| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.985 to 3.007 | 2.986 to 3.011 | 2.99 to 3.01 |
-|  |  | extracted | 2.984 to 3.011 | 2.99 to 3.014 | 2.989 to 3.01 |
-|  |  | model | 2.985 to 2.993 | 3 to 3.01 | 2.991 to 2.996 |
-| hysteresis (V) | 0.07 to 0.13 | schematic | 0.0902 to 0.09558 | 0.09042 to 0.09706 | 0.08986 to 0.09518 |
-|  |  | extracted | 0.08949 to 0.09667 | 0.09 to 0.09725 | 0.08918 to 0.09578 |
-|  |  | model | 0.09162 | 0.09188 | 0.091 |
-| iq (uA) | at most 2 | schematic | 0.885 |  |  |
-|  |  | extracted | 0.885 |  |  |
+| vth_rise (V) | 2.75 to 3.25 | schematic | 2.913 to 3.048 | 2.93 to 3.068 | 2.897 to 3.028 |
+|  |  | extracted | 2.908 to 3.06 | 2.925 to 3.08 | 2.891 to 3.042 |
+|  |  | model | 2.989 | 3.008 | 2.971 |
+| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.981 to 3.008 | 2.986 to 3.011 | 2.987 to 3.006 |
+|  |  | extracted | 2.989 to 3.013 | 2.985 to 3.011 | 2.985 to 3.007 |
+|  |  | model | 3.002 to 3.01 | 2.98 to 2.989 | 2.989 to 2.995 |
+| hysteresis (V) | 0.07 to 0.13 | schematic | 0.08982 to 0.09471 | 0.09009 to 0.09548 | 0.08932 to 0.09409 |
+|  |  | extracted | 0.09006 to 0.09423 | 0.09015 to 0.09516 | 0.08933 to 0.09393 |
+|  |  | model | 0.09146 | 0.09205 | 0.0906 |
+| iq (uA) | at most 2 | schematic | 0.886 |  |  |
+|  |  | extracted | 0.886 |  |  |
 |  |  | model | not modelled | not modelled | not modelled |
-| lockout_hold (V) | at most 0.2 | schematic | 7.03e-08 | 1.01e-07 | 8.44e-08 |
-|  |  | extracted | 7.02e-08 | 1.01e-07 | 8.44e-08 |
+| lockout_hold (V) | at most 0.2 | schematic | 7.03e-08 | 1.01e-07 | 8.38e-08 |
+|  |  | extracted | 7.02e-08 | 1.02e-07 | 8.35e-08 |
 |  |  | model | not modelled | not modelled | not modelled |
-| response (us) | at most 50 | schematic | 33.8 | 38.3 | 30.5 |
-|  |  | extracted | 33.4 | 38 | 30 |
+| response (us) | at most 50 | schematic | 34.9 | 39.4 | 31.2 |
+|  |  | extracted | 34.5 | 39.2 | 30.9 |
 |  |  | model | not modelled | not modelled | not modelled |
-| model_agreement (mV) | at most 10 | schematic | 1.78 | 1.79 | 2.36 |
-|  |  | extracted | 1.96 | 0.9 | 1.66 |
-|  |  | model | 1.96 | 0.9 | 1.66 |
-| vth_drift (mV), stretch | at most 15 | schematic | 10.6 | 13.4 | 7.31 |
-|  |  | extracted | 12.9 | 16 | 9.51 |
-|  |  | model | 7.65 | 9.59 | 5.33 |
+| model_agreement (mV) | at most 10 | schematic | 2.22 | 1.6 | 2.96 |
+|  |  | extracted | 1.56 | 1.73 | 2.86 |
+|  |  | model | 1.56 | 1.73 | 2.86 |
+| vth_drift (mV), stretch | at most 15 | schematic | 13.3 | 16.6 | 10 |
+|  |  | extracted | 16.4 | 19.4 | 12.6 |
+|  |  | model | 7.72 | 9.53 | 5.33 |
 | function_typical | at most 0 | schematic | 0 |  |  |
 |  |  | extracted | 0 |  |  |
 |  |  | model | not modelled | not modelled | not modelled |
 | function | at most 0 | schematic | 0 | 0 | 0 |
 |  |  | extracted | 0 | 0 | 0 |
 |  |  | model | not modelled | not modelled | not modelled |
-| brownout_hold (V) | at most 0.2 | schematic | 6.03e-06 | 1.04e-05 | 4.37e-06 |
+| brownout_hold (V) | at most 0.2 | schematic | 6.02e-06 | 1.04e-05 | 4.33e-06 |
 |  |  | extracted | 6.11e-06 | 1.05e-05 | 4.36e-06 |
 |  |  | model | not modelled | not modelled | not modelled |
-| iq_above_falling (uA) | at most 2 | schematic | 0.704 | 0.616 | 0.877 |
-|  |  | extracted | 0.703 | 0.629 | 0.869 |
+| ripple_edges | at most 0 | schematic | 0 | 0 | 0 |
+|  |  | extracted | 0 | 0 | 0 |
 |  |  | model | not modelled | not modelled | not modelled |
-| pin_current (uA) | at most 1 | schematic | 5.25e-05 | 1.12e-05 | 0.00126 |
-|  |  | extracted | 1.05e-05 | 0.00109 | 0.000865 |
+| iq_above_falling (uA) | at most 2 | schematic | 0.716 | 0.63 | 0.873 |
+|  |  | extracted | 0.715 | 0.628 | 0.872 |
+|  |  | model | not modelled | not modelled | not modelled |
+| pin_current (uA) | at most 1 | schematic | 0.000526 | 0.00036 | 0.000391 |
+|  |  | extracted | 0.0018 | 0.000592 | 0.00039 |
 |  |  | model | not modelled | not modelled | not modelled |
 
-Every row is met with the core extracted, and `signoff run signoff/disloc_core.toml` ended SIGNOFF PASS on the same commit. The stretch row vth_drift reads 15.96 mV in one of 24 extracted samples (ss_cold sample 2), over its 15 mV. Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show. The model's vth_drift is the spread of its trimmed threshold between 0 and 85 C at the code the trim procedure picks.
+Every row is met with the core extracted. The stretch row vth_drift reads up to 19.4 mV over its 15 mV in 3 of 24 extracted samples (worst ss_cold sample 8). Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show. The model's vth_drift is the spread of its trimmed threshold between 0 and 85 C at the code the trim procedure picks.
 
 The row on the core alone comes from that `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit, 20 samples at each corner) and, for the schematic, from `signoff sim signoff/disloc_core.toml ratios --schematic` on commit 5182116, whose core is unchanged since:
 
@@ -88,28 +90,46 @@ The row on the core alone comes from that `signoff run signoff/disloc_core.toml`
 | core_ratio_error (mV) | at most 28 | schematic | 5.64 | 6.53 | 9.05 |
 |  |  | extracted | 9.89 | 8.08 | 13 |
 
-The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. Four rows are the project's own: brownout_hold (fast falls to 1.2 V and 1.0 V and a return to 2.5 V, from the corner supply and from 2.95 V released and 2.6 V in lockout, must leave `vok` low), iq_above_falling (the static current 10, 5 and 2 mV above the falling threshold after a release), pin_current (the current into a trim pin driven high at any supply) and function_typical.
+The `cycle` bench behind the function rows ramps to the corner supply, dips to 1.0 V for 1 ms, comes back and falls to 0 V, so four output edges are expected where the row's description counts two. Five rows are the project's own: brownout_hold (fast falls to 1.2 V and 1.0 V and a return to 2.5 V, from the corner supply and from 2.95 V released and 2.6 V in lockout, must leave `vok` low), ripple_edges (exactly one output edge each way on 10 V/s ramps through both thresholds, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz), iq_above_falling (the static current 10, 5 and 2 mV above the falling threshold after a release), pin_current (the current into a trim pin driven high at any supply) and function_typical.
 
 The extracted run prints listed figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 7.3e-9 | 9.6e-6, 1.0e-7, 8.1e-9 | 7.2e-6, 8.4e-8, 1.2e-8 |
-| powerup, hold release on the same ramps (V) | 3.60, 2.07, 1.89 | 4.40, 2.28, 2.09 | 4.32, 1.58, 1.49 |
-| powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 6.1e-9 | 3.8e-3, 1.0e-7, 7.6e-9 | 7.2e-6, 8.3e-8, 1.2e-8 |
+| powerup, hold release on the same ramps (V) | 3.60, 1.97, 1.71 | 4.40, 2.29, 1.94 | 4.40, 1.61, 1.32 |
+| powerup, delay from the top of the 10 us ramp to the release (us) | 45.0 | 41.0 | 23.9 |
+| powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 2 | 1, 1, 1 |
 | powerup, highest d - vdd (V) | under 1e-14 | under 1e-14 | under 1e-14 |
-| iq at 3.6 V (uA) | 0.885 | 0.749 | 1.103 |
+| step, lowest d after a release and highest d after a lockout (V) | 2.32, 1.50 | 2.37, 1.37 | 2.51, 1.71 |
+| iq at 3.6 V (uA) | 0.886 | 0.750 | 1.103 |
 | iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.13 at 4.4 V | 0.96 at 4.4 V | 1.39 at 4.4 V |
-| iq, 10 mV below the rising threshold (uA) | 0.788 | 0.702 | 0.909 |
-| model, falling-threshold error (mV) | 0.51 | 0.40 | 1.45 |
+| iq, 10 mV below the rising threshold (uA) | 0.788 | 0.702 | 0.908 |
+| model, falling-threshold error (mV) | 0.79 | 0.73 | 1.27 |
 
-On the 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
+On the 10 us ramp the hold lets go at the top of the ramp, and the release follows once `g` has settled. On the 100 ms ramp at ss_cold `vok` follows vdd below 0.87 V before the hold engages, which counts as a second release edge. It is low from 0.87 V up, inside the specification's 1.2 V and its 1.0 V aim (doc/failures.md).
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length. Its run on the circuits, benches and configuration of commit 2f7d3ac (core extracted) ended SIGNOFF PASS: all 12 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run. scripts/crossings_table.py wrote it after the run and names the commit checked out then, 6c9fb6f, which differs from 2f7d3ac only in documents, signoff/pending, the Makefile's sweeps target and the page and plot scripts.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length (22 min on 8 cores). Its run on commit 5ec4ec2 ended SIGNOFF PASS: all 13 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run.
 
-The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md). The longer mismatch run of `make sweeps` (32 samples at each corner) met vth_rise in every sample and hysteresis in all but one, ss_cold sample 26, where ngspice's measure read the falling threshold 73 mV high while the waveform shows a clean fall and 92.8 mV of hysteresis (doc/failures.md, still open). Two effects of a sagging Schmitt output remain open as well: an early release of up to 7 mV at some points of the temperature sweep, and a spread of 2.6 mV between benches at ss_cold (doc/failures.md).
+The low-supply hold, run alone on its block bench (`signoff sim signoff/crossings.toml hold` at tt, sf and fs at 0 and 85 C, and `signoff sim signoff/disloc.toml hold --at temp=85,0` for ss and ff, on the circuits of 5ec4ec2):
 
-Open items are listed, with their reasons, in signoff/pending: the stretch row vth_drift and the p-well junctions, both held by the simulator (their reasons start with `tool:`).
+| corner | engage (V) | release (V) | current once released at 4.4 V (nA) | engages again on a 0.1 V/ms fall (V) |
+| --- | --- | --- | --- | --- |
+| tt | 0.81 | 1.97 | 13.3 | 1.48 |
+| ss, 0 C | 0.95 | 2.29 | 16.7 | 1.65 |
+| ss, 85 C | 0.69 | 1.76 | 6.3 | 1.16 |
+| ff, 0 C | 0.87 | 2.15 | 23.7 | 1.62 |
+| ff, 85 C | 0.60 | 1.61 | 9.4 | 1.14 |
+| sf, 0 C | 1.05 | 2.20 | 22.0 | 1.75 |
+| sf, 85 C | 0.79 | 1.67 | 9.3 | 1.32 |
+| fs, 0 C | 0.79 | 2.25 | 18.0 | 1.51 |
+| fs, 85 C | 0.51 | 1.71 | 6.5 | none, `vok` stays under 10 uV down to 0.6 V |
+
+The bench ramps to 4.4 V in 1 ms and falls at 0.1 V/ms. On slower ramps at 85 C the release comes lower, down to 1.12 V at fs (doc/design_review.rst, C1).
+
+The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md).
+
+Open items are listed, with their reasons, in signoff/pending: the stretch row vth_drift, held by the simulator (its reason starts with `tool:`). The hold's late or missing re-engagement at 85 C on a slow fall is open in doc/failures.md.
 
 ## Ports
 
@@ -154,15 +174,15 @@ where N and (R1 + R_th)/R2 follow the code from the core's segment resistances, 
 
 The `model` bench (`python3 -m disloc_model bench`, a command bench of signoff/disloc.toml) fits the parameters at each corner from block simulations on the same netlists: V_F, its slope and the crossing current of the two composite diodes at 0, 27 and 85 C (n_F from I_c R2), every segment of the extracted core from a forced current, the buffer's trip level of `d` on the buffer alone, and the supply at which `d` of the core and the sense reaches it, with the core's ports tied as the switches tie them at code 00000. It writes model.params, runs the slow triangle of the `threshold` bench on the model and on the transistors, and prints the magnitude of the rising-threshold difference as vth_error_mv. It also prints the difference on the falling threshold and, at the code the trim procedure picks for the part, on the rising threshold at 0 and 85 C.
 
-Figures from the `model` bench of `signoff run signoff/disloc.toml` on commit 2f7d3ac (core extracted, no mismatch):
+Figures from the `model` bench of `signoff run signoff/crossings.toml` on commit 5ec4ec2 (core extracted, no mismatch):
 
 | corner | V_F (V) | V_F slope (mV/K) | n_F | V_off rising, falling (mV) | model rising (V) | transistors rising (V) | vth_error_mv (limit 10) | falling error (mV) | trimmed error at 0 and 85 C (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.3444 | -3.472 | 1.0153 | 9.5, 10.1 | 2.9906 | 2.9926 | 1.96 | 0.51 | 1.58, 1.46 (code +0) |
-| ss_cold | 1.4495 | -3.494 | 1.0165 | 10.5, 11.4 | 3.0097 | 3.0088 | 0.90 | 0.40 | 1.74, 0.53 (code +0) |
-| ff_hot | 1.1341 | -3.446 | 1.0141 | 9.8, 10.6 | 2.9728 | 2.9744 | 1.66 | 1.45 | 0.97, 2.01 (code +1) |
+| tt | 1.3444 | -3.472 | 1.0153 | 7.8, 8.6 | 2.9889 | 2.9905 | 1.57 | 0.79 | 1.07, 0.91 (code +1) |
+| ss_cold | 1.4495 | -3.494 | 1.0165 | 8.7, 9.5 | 3.0078 | 3.0096 | 1.73 | 0.73 | 1.32, 0.00 (code -1) |
+| ff_hot | 1.1341 | -3.446 | 1.0141 | 8.0, 8.8 | 2.9706 | 2.9735 | 2.86 | 1.27 | 0.69, 1.93 (code +1) |
 
-At the eleven corners of the crossings configuration (`signoff run signoff/crossings.toml` on the same commit) vth_error_mv reads 0.49 to 2.88 mV, worst at sf_hot, and the falling error 0.01 to 1.67 mV. The model's falling threshold sat 10 to 15 mV above the transistors' until the buffer's feed pair was given its window (doc/failures.md): left on once released, it put the falling trip of `d` about 0.4 V under the rising one, which the model, with one trip level of `d` fitted each way from a static sweep, did not follow. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
+At the eleven corners of that run vth_error_mv reads 1.27 to 2.86 mV, worst at ff_hot, and the falling error 0.59 to 1.57 mV. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails. The buffer's trip level of `d` is fitted with `share` tied to vdd, that is with the hold released.
 
 ## Commands
 
@@ -190,7 +210,7 @@ The production trim is the Python package `disloc_trim` (`python3 -m disloc_trim
 
 ## Documents
 
-- doc/design_review.rst holds the reviews of the plan and of the first circuit, and the run or test that covers each fault.
+- doc/design_review.rst holds the reviews of the plan, of the first circuit, of the finished specification and of the second decision path, and the run or test that covers each fault.
 - doc/failures.md holds each design failure met so far, with its cause and fix.
 - doc/crossings.md holds the last run of the crossings configuration, written by scripts/crossings_table.py.
 - doc/datasheet.md is the macro's datasheet, with its curves (doc/*.png, drawn by scripts/datasheet_plots.py).

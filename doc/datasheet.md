@@ -1,15 +1,15 @@
 # Disloc datasheet
 
-Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 93 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.885 uA at 3.6 V and needs no bandgap, comparator or clock.
+Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 92 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.886 uA at 3.6 V and needs no bandgap, comparator or clock.
 
-- Rising threshold 3.00 V after trim, 2.984 V to 3.014 V over 0 to 85 C, every corner and mismatch sample run
-- Hysteresis 89 to 97 mV (mean and 3 sigma of mismatch at every corner)
-- 0.885 uA at 3.6 V, 1.39 uA at most from 0 to 4.4 V outside the output edges
-- Output held in lockout from 0.1 V up, including fast ramps and brown-outs
+- Rising threshold 3.00 V after trim, 2.985 V to 3.013 V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis 89 to 95 mV (mean and 3 sigma of mismatch at every corner)
+- 0.886 uA at 3.6 V, 1.39 uA at most from 0 to 4.4 V outside the output edges
+- Output held in lockout from 0.9 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
 - Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
 
-The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/disloc.toml` on commit 2f7d3ac with the core extracted, at the three corners and their mismatch samples.
+The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/crossings.toml` on commit 5ec4ec2 with the core extracted, at the three corners of the sign-off and their mismatch samples.
 
 ## Pins
 
@@ -40,23 +40,23 @@ Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, vok loade
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.892 | 2.993 | 3.121 | V | vth_rise, extracted |
-| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.984 | 3.004 | 3.014 | V | vth_trimmed, extracted |
-| hysteresis | code 00000, mean -/+ 3 sigma | 89.2 | 93.1 | 97.3 | mV | hysteresis, extracted |
+| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.891 | 2.984 | 3.080 | V | vth_rise, extracted |
+| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.985 | 2.999 | 3.013 | V | vth_trimmed, extracted |
+| hysteresis | code 00000, mean -/+ 3 sigma | 89.3 | 92.1 | 95.2 | mV | hysteresis, extracted |
 | falling threshold, untrimmed | code 00000, lowest and highest of 32 samples at each corner | 2.853 | 2.900 | 2.986 | V | longer mismatch run, extracted (one misread sample left out, doc/failures.md) |
-| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 16.0 | mV | vth_drift, extracted (see the resistor note) |
+| trimmed threshold drift | 0 to 85 C, every sample | 0.1 | | 19.4 | mV | vth_drift, extracted (see the resistor note) |
 | trim step | 27 C, between neighbouring codes | 17.5 | 18.4 | 19.0 | mV | code sweep, extracted |
 | trim range | codes 10000 and 01111 at 27 C | 2.693 | | 3.262 | V | code sweep, extracted |
-| supply current | vdd 3.6 V | 0.749 | 0.885 | 1.103 | uA | iq, extracted |
-| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.127 | 1.389 | uA | iq staircase, extracted |
-| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.629 | 0.703 | 0.869 | uA | iq_above_falling, extracted |
-| response | 100 mV step across either threshold to vok at half supply | 20.0 | 33.4 | 38.0 | us | response, extracted |
+| supply current | vdd 3.6 V | 0.750 | 0.886 | 1.103 | uA | iq, extracted |
+| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.128 | 1.387 | uA | iq staircase, extracted |
+| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.628 | 0.715 | 0.872 | uA | iq_above_falling, extracted |
+| response | 100 mV step across either threshold to vok at half supply | 20.9 | 34.5 | 39.2 | us | response, extracted |
 | output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 1.0e-7 | V | lockout_hold, extracted |
-| hold release | 1 ms ramp | 1.58 | 2.07 | 2.28 | V | powerup, extracted (listed figure) |
-| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.0011 | uA | pin_current, extracted |
-| model error, rising threshold | code 00000, each corner | 0.90 | 1.96 | 1.96 | mV | model_agreement, extracted and model |
+| hold release | 1 ms ramp | 1.61 | 1.97 | 2.29 | V | powerup, extracted (listed figure) |
+| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.0018 | uA | pin_current, extracted |
+| model error, rising threshold | code 00000, each corner | 1.57 | 1.57 | 2.86 | mV | model_agreement, extracted and model |
 
-The rows named by the specification's limits or the project's own rows come from `signoff run signoff/disloc.toml` on commit 2f7d3ac (SIGNOFF PASS), with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
+The rows named by the specification's limits or the project's own rows come from `signoff run signoff/crossings.toml` on commit 5ec4ec2 (SIGNOFF PASS), at its corners tt, ss_cold and ff_hot, with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
 
 ## Typical characteristics
 
@@ -90,15 +90,15 @@ A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 
 
 ## Application notes
 
-Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), and the release comes at the rising threshold plus the response time (on a 1 ms ramp to 3.6 V at tt, `vok` rises at 3.11 V). On a 10 us ramp the hold lets go at or near the top of the ramp, which only delays the release.
+Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at ss and 0 C, where it follows vdd up to 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled.
 
-Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout).
+Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
 
 Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. The pull-down acts only on a pin that reads low, so a pin driven high by a fuse meets leakage alone, at most 1.1 nA from 0 V to the corner supply (row pin_current). An open pin rose to at most 0.33 V on 10 us, 1 ms and 100 ms ramps at the eleven corners of the sign-off and its crossings (a scratch deck on the switch of commit 2c66bc9, outside CI). A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
 
-Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. For 30 to 60 us after a release a feed pair bypasses that limit, so the dip of `d` when the hysteresis switch closes cannot undo the release, and a pull pair holds a fresh lockout for about 0.1 ms in the same way. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.87 uA (`iq` bench at the three corners).
+Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA, and a 4.5 fF capacitor from the second stage back to `d` kicks `d` by about 0.4 V with each decision, so neither the dip of `d` when the hysteresis switch closes nor supply ripple undoes it. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.87 uA (`iq` bench at the three corners). Supply ripple of 50 mV peak to peak at 1 to 100 kHz on a slow ramp through either threshold gives exactly one output edge (`ripple` bench at eleven corners).
 
-Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.135 mV/K at vdd that silicon should not show. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with -1.47e-3/K applied by hand in the `core` bench, where the bracket's slope at vdd is then +0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
+Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.135 mV/K at vdd that silicon should not show. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with the per-device card's coefficients (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K²) applied by hand in the `core` bench, where the bracket's slope is then -0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
 
 ## Layout
 
@@ -108,4 +108,4 @@ Resistor temperature coefficient. ngspice applies no temperature coefficient to 
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.0 mV of the transistors' at the three corners. Its falling threshold lies within 1.5 mV of the transistors' at the same corners, and its trimmed threshold within 2.0 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.9 mV of the transistors' at the three corners. Its falling threshold lies within 1.3 mV of the transistors' at the same corners, and its trimmed threshold within 1.9 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.

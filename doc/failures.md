@@ -178,7 +178,7 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen in the `cycle` bench at ss_cold once the p-well junctions were in: six output edges and two state errors. At the release after the dip to 1.0 V, `x1` fell to 0.81 V, crept back to 1.34 V and `vok` was high for about 2 us before the final release 11 us later.
 - Cause: while `d` rises slowly, `x1` settles where the limited pull-down of about 100 nA meets the input PMOS, and a plain inverter after it had its trip at that level.
-- Fix: the second stage is a Schmitt trigger again, as in the first form. The buffer holds 43 devices.
+- Fix: the second stage is a Schmitt trigger again, as in the first form.
 - A probe deck without signoff's spice init (`set ngbehavior=hsa`) gave four clean edges on the same netlist, so scratch decks now load that init.
 
 ## Hold not engaged again on a slow fall at fs and 85 C (open)
@@ -186,3 +186,10 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen in the `hold` bench at fs_hot (0.1 V/ms fall from 4.4 V): the hold stays released down to 0 V, so hold_reengage_v reads 0. `vok` stays under 10 uV from 2.5 V down to 0.6 V on the same fall (fall_vok_max_v), and `d` stays low with `x1` at vdd down to 0.6 V (probe deck).
 - Cause: with fast PMOS and slow NMOS at 85 C the copy of I2 stays above the released sink down to 0.6 V, and the blocker does not act on a slow fall, where `g` follows the tap at 0.78 of vdd.
 - Status: the main path keeps the lockout on its own down to 0.6 V, so no release pulse follows, but the hold's fourth requirement is met only through the path at this corner. A stronger released sink raises the hold's released current, which reaches 23.7 nA at ff and 0 C against its 30 nA limit.
+
+## Second form: ripple at 100 kHz undid the release at ss_lowres_cold
+
+- Seen in the crossings run on the first stage with a feedback PMOS (0.42/10 from its middle node to vss, gated by `x1`): the ripple_edges row read three edges each way with 50 mV of ripple at 100 kHz at ss_lowres_cold. Right after the release `x1` fell to 1.1 V, `d` went from 1.90 V to 1.69 V within one ripple period and `x1` rose again, so the hysteresis switch opened and closed twice. The same run read up to 1.91 uA in iq_above_falling (fs_cold).
+- Cause: the feedback PMOS is 24 times weaker than the input PMOS, so the first stage had under 50 mV of hysteresis at `d` (DC sweeps of the buffer alone), against a dip of `d` of about 0.2 V when the ripple trough meets the lag of the mirror. A stronger feedback PMOS gives the hysteresis only at microamps through the input PMOS near the falling trip (0.42/2 drew 6 uA at tt), which iq_above_falling cannot afford.
+- Trial: no feedback PMOS, and `y` shorting three quarters of a four-device limiter, so the pull-down on `x1` grows four times once released. iq_above_falling fell to 0.80 uA at fs_cold, but the ripple case then failed at tt as well, because a current ratio of four moves the trip of a PMOS near its threshold by tens of millivolts only.
+- Fix: a 4.5 fF MIM from `y` to `d`. The edge of `y` moves `d` by about 0.4 V in the direction of the decision, which covers the dip and the ripple while the mirror catches up, and it draws nothing. The feedback PMOS is gone. The ripple case reads one edge each way at tt and ss_lowres_cold, d_low_after_release_v is 2.37 V at ss_cold, iq_above_falling 0.71 uA at fs_cold, and the slowest response 40.5 us at ff_highres_hot (probe decks, 2026-12-26). A 2x2 um capacitor gave 43.6 us.
