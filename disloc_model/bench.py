@@ -73,15 +73,22 @@ def segments(header, netlist):
 
 
 def buffer_trip(header, netlist, supply, vf):
-    """Level of d at which the buffer alone switches vok, rising and falling."""
+    """Level of d at which the buffer alone switches vok, rising and falling.
+
+    A slow triangle of d rather than a DC sweep, because the buffer has hysteresis at d and a
+    DC sweep can settle on either branch. d is read from the triangle's equation at each edge.
+    """
+    top = supply - 0.05
+    slope = (top - 0.5) / 5e-3
     lines = [head(header, netlist, "Disloc model: buffer trip level"),
              "xbuffer vdd vss d share g vok lock hold disloc_buffer",
-             f"vsupply vdd 0 {supply:.6f}", "vground vss 0 0", "vd d 0 0",
+             f"vsupply vdd 0 {supply:.6f}", "vground vss 0 0",
+             f"vd d 0 pwl(0 0.5 5m {top:.6f} 10m 0.5)",
              "vshare share vdd 0", f"vg g 0 {vf:.6f}", "cload vok vss 1p", ".control",
-             f"dc vd 0.5 {supply:.4f} 5m", "let above = v(vok) - 0.5*v(vdd)", "meas dc m_rise when above=0 rise=1",
-             "let d_rise = m_rise", "print d_rise",
-             f"dc vd {supply:.4f} 0.5 -5m", "let above = v(vok) - 0.5*v(vdd)", "meas dc m_fall when above=0 fall=1",
-             "let d_fall = m_fall", "print d_fall"]
+             "tran 1u 10m 0 2u", "let above = v(vok) - 0.5*v(vdd)",
+             "meas tran m_rise when above=0 rise=1", "meas tran m_fall when above=0 fall=1",
+             f"let d_rise = 0.5 + m_rise*{slope:.6f}", f"let d_fall = {top:.6f} - (m_fall - 5m)*{slope:.6f}",
+             "print d_rise d_fall"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -4,7 +4,7 @@ Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powe
 
 The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
 
-Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout. The hold compares a copy of the mirror current I2 with a sink whose gates sit on `g`. At picoamp sense currents the sink wins, because MN2 has a pnp under it and the sink does not, and the hold lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V depending on the corner and always below the lowest falling threshold. While it is engaged a clamp holds `d` low. After a fast fall `g` stays high for tens of microseconds, and a blocker NMOS from vdd to the mirror node then keeps the mirror idle, so the hold engages again and no surge reaches `d` when the supply returns. No window or delay in the decision path is timed by a current into a capacitor. A small capacitor from the second stage's output back to `d` regenerates at `d`, so the dip of `d` when the hysteresis switch closes, and supply ripple, cannot undo a decision.
+Below about 1.3 V the sense currents are picoamps and the decision node is undefined, so a low-supply hold in the buffer keeps `vok` in lockout. The hold compares a copy of the mirror current I2 with a sink whose gates sit on `g`. At picoamp sense currents the sink wins, because MN2 has a pnp under it and the sink does not, and the hold lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V depending on the corner and always below the lowest falling threshold. While it is engaged a clamp holds `d` low. After a fast fall `g` stays high for tens of microseconds, and a blocker NMOS from vdd to the mirror node then keeps the mirror idle, so the hold engages again and no surge reaches `d` when the supply returns. No window or delay in the decision path is timed by a current into a capacitor. Once released, the first stage's current drops about 0.2 V across a 2 MOhm source resistor, which gives it hysteresis at `d`, so the dip of `d` when the hysteresis switch closes, and supply ripple, cannot undo a decision.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 | disloc_core | circuits/disloc_core.spice (typed by scripts/core_units.py), layout/disloc_core.tcl | Q1, Q2, Q3 (1:1:8 W3p40L3p40 units), R1 with its twins, R2 and the divider with trim and hysteresis segments and the `lo` tap (no longer used outside the core), drawn |
 | disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their p-well and deep n-well junctions, the PMOS mirror MP1 and MP2 (five 5/20 in series each), the copy of I2 on `share` and the blocker on the mirror node |
 | disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments and their twins, and one pin input subcircuit for each trim pin (inverters, keeper, and a pull-down that acts while the hold is engaged on a pin that reads low) |
-| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage, a 4.5 fF kick from `y` back to `d`, Schmitt second stage, `lock` and `vok` drivers, 42 devices |
+| disloc_buffer | circuits/disloc_buffer.spice | low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage with a source resistor switched by the state, Schmitt second stage, `lock` and `vok` drivers, 44 devices |
 | disloc | circuits/disloc.spice | the top, wiring the four leaves, with estimated wire loads between them |
 
 ## Results

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-26, on commit 5ec4ec2, with disloc_core extracted from its layout and every other block as a schematic. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
+We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-26, on commit 5de8a4a, with disloc_core extracted from its layout and every other block as a schematic. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
 
 | corner | process | resistors and capacitors | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -22,20 +22,20 @@ The table is signoff's own, with failures included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rising threshold at trim code 00000, before trim, mean and 3 sigma of mismatch | at least 2.75, at most 3.25 | 2.8906 | V | ff_hot, 3sigma of 16 samples | 2.8906 | 3.0796 | met on the schematic |
-| rising threshold after the trim procedure at 27 C, every value printed from 0 C to 85 C, every sample | at least 2.955, at most 3.045 | 2.9851 | V | ss_cold sample 7 | 2.9851 | 3.0127 | met on the schematic |
-| rising less falling threshold at trim code 00000, mean and 3 sigma of mismatch | at least 0.07, at most 0.13 | 0.089331 | V | ff_hot, 3sigma of 16 samples | 0.089331 | 0.095158 | met on the schematic |
+| rising threshold at trim code 00000, before trim, mean and 3 sigma of mismatch | at least 2.75, at most 3.25 | 2.8907 | V | ff_hot, 3sigma of 16 samples | 2.8907 | 3.0767 | met on the schematic |
+| rising threshold after the trim procedure at 27 C, every value printed from 0 C to 85 C, every sample | at least 2.955, at most 3.045 | 2.9827 | V | ff_hot sample 8 | 2.9827 | 3.0108 | met on the schematic |
+| rising less falling threshold at trim code 00000, mean and 3 sigma of mismatch | at least 0.07, at most 0.13 | 0.11389 | V | ss_cold, 3sigma of 16 samples | 0.095198 | 0.11389 | met on the schematic |
 | supply current at 3.6 V, averaged over a settled transient window | at most 2 | 0.88603 | uA | tt | 0.88603 | 0.88603 | met on the schematic |
-| highest output level while VDD rises from 1.2 V to 25 mV below the rising threshold, on a 1 ms ramp from 0 V to the corner supply | at most 0.2 | 1.4799e-07 | V | fs_hot | 5.4386e-08 | 1.4799e-07 | met on the schematic |
-| from the midpoint of a 100 mV supply step centred on either threshold to the output crossing half supply, both directions printed | at most 50 | 40.537 | us | ff_highres_hot | 20.939 | 40.537 | met on the schematic |
-| magnitude of the model's rising threshold less the transistors' with the core extracted, model parameters taken at the same corner | at most 10 | 2.863 | mV | ff_hot | 1.274 | 2.863 | met on the schematic |
-| highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 19.396 | mV | ss_cold sample 8 | 0.061 | 19.396 | missed on the schematic (stretch) |
+| highest output level while VDD rises from 1.2 V to 25 mV below the rising threshold, on a 1 ms ramp from 0 V to the corner supply | at most 0.2 | 1.4796e-07 | V | fs_hot | 5.4488e-08 | 1.4796e-07 | met on the schematic |
+| from the midpoint of a 100 mV supply step centred on either threshold to the output crossing half supply, both directions printed | at most 50 | 35.93 | us | ff_highres_hot | 22.859 | 35.93 | met on the schematic |
+| magnitude of the model's rising threshold less the transistors' with the core extracted, model parameters taken at the same corner | at most 10 | 23.04 | mV | sf_cold | 7.177 | 23.04 | missed on the schematic |
+| highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 19.774 | mV | ss_cold sample 8 | 0.356 | 19.774 | missed on the schematic (stretch) |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| highest output level after a 10 us fall to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold; falls start released from the corner supply (at least 3.6 V) and from 2.95 V, and in lockout from 2.6 V | at most 0.2 | 1.8277e-05 | V | fs_cold | 3.5296e-06 | 1.8277e-05 | met on the schematic |
+| highest output level after a 10 us fall to 1.2 V or 1.0 V, 30 us at the bottom and a 10 us rise to 2.5 V, under every rising threshold; falls start released from the corner supply (at least 3.6 V) and from 2.95 V, and in lockout from 2.6 V | at most 0.2 | 1.8259e-05 | V | fs_cold | 3.5214e-06 | 1.8259e-05 | met on the schematic |
 | output edges other than one each way on 10 V/s ramps 50 mV past each threshold, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| highest static supply current with the supply held 10, 5 and 2 mV above the falling threshold after a release, where a cell can rest for hours | at most 2 | 0.87174 | uA | ff_hot | 0.62799 | 0.87174 | met on the schematic |
-| highest current into any one trim pin driven high through 1 kOhm from the supply, while the supply rises from 0 V to the corner supply in 100 ms | at most 1 | 0.0017986 | uA | tt | 5.0732e-05 | 0.0017986 | met on the schematic |
+| highest static supply current with the supply held 10, 5 and 2 mV above the falling threshold after a release, where a cell can rest for hours | at most 2 | 0.89721 | uA | ff_hot | 0.67289 | 0.89721 | met on the schematic |
+| highest current into any one trim pin driven high through 1 kOhm from the supply, while the supply rises from 0 V to the corner supply in 100 ms | at most 1 | 0.084102 | uA | ff_hot | 5.0728e-05 | 0.084102 | met on the schematic |
 
 ## Figures by corner
 
@@ -43,23 +43,23 @@ Every value that the run judged, by corner. Mismatch rows give the range over th
 
 | row | unit | tt | ss_cold | ff_hot | ss_cold_low | ff_hot_low | ss_lowres_cold | ff_highres_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| vth_rise | V | 2.908 to 3.0599 | 2.9254 to 3.0796 | 2.8906 to 3.0421 |  |  |  |  |  |  |  |  |
-| vth_trimmed | V | 2.9886 to 3.0127 | 2.9851 to 3.0113 | 2.9853 to 3.0067 |  |  |  |  |  |  |  |  |
-| hysteresis | V | 0.090057 to 0.094234 | 0.090153 to 0.095158 | 0.089331 to 0.093927 |  |  |  |  |  |  |  |  |
+| vth_rise | V | 2.9077 to 3.0564 | 2.9251 to 3.0767 | 2.8907 to 3.0375 |  |  |  |  |  |  |  |  |
+| vth_trimmed | V | 2.9912 to 3.0107 | 2.9858 to 3.0092 | 2.9827 to 3.0108 |  |  |  |  |  |  |  |  |
+| hysteresis | V | 0.10218 to 0.10762 | 0.10751 to 0.11389 | 0.095198 to 0.10017 |  |  |  |  |  |  |  |  |
 | iq | uA | 0.88603 |  |  |  |  |  |  |  |  |  |  |
-| lockout_hold | V | 7.0184e-08 | 1.0237e-07 | 8.3492e-08 | 6.2895e-08 | 5.4386e-08 | 1.0153e-07 | 8.4054e-08 | 6.1439e-08 | 7.571e-08 | 1.196e-07 | 1.4799e-07 |
-| response | us | 28.001 to 34.491 | 33.846 to 39.167 | 20.939 to 30.947 | 33.846 to 39.167 | 20.939 to 30.947 | 25.366 to 30.361 | 28.306 to 40.537 | 30.271 to 33.708 | 26.559 to 34.569 | 27.64 to 35.396 | 23.316 to 36.274 |
-| model_agreement | mV | 1.565 | 1.731 | 2.863 | 1.731 | 2.863 | 1.573 | 1.991 | 1.274 | 2.717 | 1.704 | 1.925 |
-| vth_drift | mV | 3.124 to 16.365 | 6.325 to 19.396 | 0.061 to 12.647 |  |  |  |  |  |  |  |  |
+| lockout_hold | V | 7.0369e-08 | 1.0132e-07 | 8.4667e-08 | 6.3114e-08 | 5.4488e-08 | 1.0198e-07 | 8.4362e-08 | 6.1845e-08 | 7.5726e-08 | 1.2078e-07 | 1.4796e-07 |
+| response | us | 30.526 to 31.538 | 35.241 to 35.745 | 22.859 to 28.641 | 35.241 to 35.895 | 22.859 to 28.641 | 27.416 to 28.535 | 30.476 to 35.93 | 31.596 to 33.962 | 27.851 to 31.437 | 31.035 to 32.216 | 25.161 to 32.77 |
+| model_agreement | mV | 14.16 | 18.93 | 8.075 | 18.93 | 8.075 | 14.097 | 10.386 | 23.04 | 9.677 | 17.413 | 7.177 |
+| vth_drift | mV | 3.237 to 16.687 | 6.236 to 19.774 | 0.356 to 13.061 |  |  |  |  |  |  |  |  |
 | function_typical |  | 0 |  |  |  |  |  |  |  |  |  |  |
 | function |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| brownout_hold | V | 6.1093e-06 | 1.0511e-05 | 4.3588e-06 | 1.0511e-05 | 4.3647e-06 | 1.0468e-05 | 4.3711e-06 | 3.5296e-06 | 4.0455e-06 | 1.8277e-05 | 1.004e-05 |
+| brownout_hold | V | 6.1059e-06 | 1.0507e-05 | 4.3587e-06 | 1.0473e-05 | 4.3676e-06 | 1.051e-05 | 4.3625e-06 | 3.5214e-06 | 4.0254e-06 | 1.8259e-05 | 1.0046e-05 |
 | ripple_edges |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| iq_above_falling | uA | 0.71476 | 0.62799 | 0.87174 | 0.62799 | 0.87174 | 0.79821 | 0.64742 | 0.72951 | 0.73958 | 0.70671 | 0.74008 |
-| pin_current | uA | 0.0017986 | 0.00059169 | 0.00038985 | 0.00059085 | 0.00038638 | 0.00056943 | 0.00032275 | 0.00080269 | 0.00052511 | 0.00054613 | 5.0732e-05 |
+| iq_above_falling | uA | 0.76723 | 0.68226 | 0.89721 | 0.68226 | 0.89721 | 0.88513 | 0.67289 | 0.80471 | 0.7592 | 0.78525 | 0.76165 |
+| pin_current | uA | 0.079037 | 0.00059181 | 0.084102 | 0.001003 | 0.00034671 | 0.00056954 | 0.063794 | 0.070169 | 0.00052518 | 0.00054607 | 5.0728e-05 |
 
 ## Verdict
 
 ```
-SIGNOFF PASS crossings: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```

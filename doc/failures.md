@@ -192,4 +192,5 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen in the crossings run on the first stage with a feedback PMOS (0.42/10 from its middle node to vss, gated by `x1`): the ripple_edges row read three edges each way with 50 mV of ripple at 100 kHz at ss_lowres_cold. Right after the release `x1` fell to 1.1 V, `d` went from 1.90 V to 1.69 V within one ripple period and `x1` rose again, so the hysteresis switch opened and closed twice. The same run read up to 1.91 uA in iq_above_falling (fs_cold).
 - Cause: the feedback PMOS is 24 times weaker than the input PMOS, so the first stage had under 50 mV of hysteresis at `d` (DC sweeps of the buffer alone), against a dip of `d` of about 0.2 V when the ripple trough meets the lag of the mirror. A stronger feedback PMOS gives the hysteresis only at microamps through the input PMOS near the falling trip (0.42/2 drew 6 uA at tt), which iq_above_falling cannot afford.
 - Trial: no feedback PMOS, and `y` shorting three quarters of a four-device limiter, so the pull-down on `x1` grows four times once released. iq_above_falling fell to 0.80 uA at fs_cold, but the ripple case then failed at tt as well, because a current ratio of four moves the trip of a PMOS near its threshold by tens of millivolts only.
-- Fix: a 4.5 fF MIM from `y` to `d`. The edge of `y` moves `d` by about 0.4 V in the direction of the decision, which covers the dip and the ripple while the mirror catches up, and it draws nothing. The feedback PMOS is gone. The ripple case reads one edge each way at tt and ss_lowres_cold, d_low_after_release_v is 2.37 V at ss_cold, iq_above_falling 0.71 uA at fs_cold, and the slowest response 40.5 us at ff_highres_hot (probe decks, 2026-12-26). A 2x2 um capacitor gave 43.6 us.
+- Trial: a 4.5 fF MIM from `y` to `d`, whose edge moves `d` by about 0.3 V the way of the decision. The ripple cases then read one edge each way at eleven corners (crossings run on 5ec4ec2), and the slowest response was 40.5 us. A review of it found three edges with 70 and 75 kHz ripple on a 2 V/s ramp at ss with low resistors and 0 C on the schematic core, which we did not reproduce on the extracted core, and pointed out that the kick holds a decision only until nanoamps on `d` remove its charge (doc/design_review.rst, K1 and K2).
+- Fix: a 2 MOhm res_xhigh_po at the source of the first stage, shorted by a PMOS gated by `y` in lockout. Once released, the stage's current, at most the limiter's, drops about 0.2 V across it, so `d` must fall that much further before `x1` rises. The hysteresis holds at DC and costs no current beyond the limiter's. It adds about 13 mV at tt and 19 mV at ss_cold to the hysteresis row (105 and 111 mV, no mismatch). 3 MOhm gave 111 and 120 mV. The ripple cases read one edge each way at tt, ss_cold, ff_hot, ss_lowres_cold and ss_cold_low, and 70 and 80 kHz on a 2 V/s ramp at ss_lowres_cold also gave one edge each way (probe decks). The slowest response is 35.7 us and iq_above_falling 0.90 uA at three corners (`signoff sim`, 2026-12-26).
