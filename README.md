@@ -1,6 +1,6 @@
 # Disloc
 
-Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 93 mV lower (the mean at tt with the core extracted, in the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.885 uA at 3.6 V (the same run, tt).
+Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powered from one Li-ion cell. Its output `vok` stays low until the cell rises above 3.00 V and falls again about 105 mV lower (the mean at tt with the core extracted, in the Results below). The decision is a current comparison at one high-impedance node, with no bandgap, comparator or amplifier in a loop. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. A five-bit trim ladder in the divider sets the threshold, and twin segments in R1 keep the temperature null at every code. The macro draws 0.886 uA at 3.6 V (the same run, tt).
 
 The pnp array and the resistor array are the drawn core of the macro (layout/disloc_core.tcl), and every row in the results below is simulated with that core extracted from its layout.
 
@@ -30,7 +30,7 @@ Below about 1.3 V the sense currents are picoamps and the decision node is undef
 
 ## Results
 
-Every figure below comes from runs of commit 5ec4ec2, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-26 outside CI:
+Every figure below comes from runs of commit aa73e75, whose circuits, benches and configuration are those of this file's commit, made on 2026-12-26 outside CI:
 - extracted and model: `signoff run signoff/crossings.toml` (SIGNOFF PASS, doc/crossings.md), whose tt, ss_cold and ff_hot are the corners and samples of signoff/disloc.toml, with `disloc_core` extracted from its layout (capacitance only, series chains merged) and the other three blocks as schematics with estimated wire loads between blocks. signoff labels these figures "on the schematic" because three of the four blocks have no layout. The model view is that run's `model` bench, which fits the Verilog-A model at each corner and runs the `threshold` bench and the trim check on it (no mismatch).
 - schematic: `signoff sim signoff/disloc.toml threshold trim iq powerup step cycle brownout pins ripple model --schematic`, the same benches with the core's schematic.
 
@@ -38,50 +38,50 @@ Mismatch rows use 16 fixed-seed samples (8 for the trim rows). vth_rise and hyst
 
 | row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise (V) | 2.75 to 3.25 | schematic | 2.913 to 3.048 | 2.93 to 3.068 | 2.897 to 3.028 |
-|  |  | extracted | 2.908 to 3.06 | 2.925 to 3.08 | 2.891 to 3.042 |
+| vth_rise (V) | 2.75 to 3.25 | schematic | 2.915 to 3.046 | 2.932 to 3.066 | 2.899 to 3.027 |
+|  |  | extracted | 2.908 to 3.056 | 2.925 to 3.077 | 2.891 to 3.038 |
 |  |  | model | 2.989 | 3.008 | 2.971 |
-| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.981 to 3.008 | 2.986 to 3.011 | 2.987 to 3.006 |
-|  |  | extracted | 2.989 to 3.013 | 2.985 to 3.011 | 2.985 to 3.007 |
+| vth_trimmed (V) | 2.955 to 3.045 | schematic | 2.989 to 3.012 | 2.985 to 3.01 | 2.987 to 3.008 |
+|  |  | extracted | 2.991 to 3.011 | 2.986 to 3.009 | 2.983 to 3.011 |
 |  |  | model | 3.002 to 3.01 | 2.98 to 2.989 | 2.989 to 2.995 |
-| hysteresis (V) | 0.07 to 0.13 | schematic | 0.08982 to 0.09471 | 0.09009 to 0.09548 | 0.08932 to 0.09409 |
-|  |  | extracted | 0.09006 to 0.09423 | 0.09015 to 0.09516 | 0.08933 to 0.09393 |
-|  |  | model | 0.09146 | 0.09205 | 0.0906 |
+| hysteresis (V) | 0.07 to 0.13 | schematic | 0.1018 to 0.1079 | 0.1076 to 0.1136 | 0.09472 to 0.1004 |
+|  |  | extracted | 0.1022 to 0.1076 | 0.1075 to 0.1139 | 0.0952 to 0.1002 |
+|  |  | model | 0.1038 | 0.1095 | 0.0966 |
 | iq (uA) | at most 2 | schematic | 0.886 |  |  |
 |  |  | extracted | 0.886 |  |  |
 |  |  | model | not modelled | not modelled | not modelled |
-| lockout_hold (V) | at most 0.2 | schematic | 7.03e-08 | 1.01e-07 | 8.38e-08 |
-|  |  | extracted | 7.02e-08 | 1.02e-07 | 8.35e-08 |
+| lockout_hold (V) | at most 0.2 | schematic | 7.03e-08 | 9.97e-08 | 8.38e-08 |
+|  |  | extracted | 7.04e-08 | 1.01e-07 | 8.47e-08 |
 |  |  | model | not modelled | not modelled | not modelled |
-| response (us) | at most 50 | schematic | 34.9 | 39.4 | 31.2 |
-|  |  | extracted | 34.5 | 39.2 | 30.9 |
+| response (us) | at most 50 | schematic | 31.8 | 36.2 | 28.9 |
+|  |  | extracted | 31.5 | 35.7 | 28.6 |
 |  |  | model | not modelled | not modelled | not modelled |
-| model_agreement (mV) | at most 10 | schematic | 2.22 | 1.6 | 2.96 |
-|  |  | extracted | 1.56 | 1.73 | 2.86 |
-|  |  | model | 1.56 | 1.73 | 2.86 |
-| vth_drift (mV), stretch | at most 15 | schematic | 13.3 | 16.6 | 10 |
-|  |  | extracted | 16.4 | 19.4 | 12.6 |
-|  |  | model | 7.72 | 9.53 | 5.33 |
+| model_agreement (mV) | at most 10 | schematic | 1.65 | 1.77 | 2.36 |
+|  |  | extracted | 1.59 | 2.13 | 2.38 |
+|  |  | model | 1.59 | 2.13 | 2.38 |
+| vth_drift (mV), stretch | at most 15 | schematic | 14 | 17 | 11 |
+|  |  | extracted | 16.7 | 19.8 | 13.1 |
+|  |  | model | 7.72 | 9.52 | 5.33 |
 | function_typical | at most 0 | schematic | 0 |  |  |
 |  |  | extracted | 0 |  |  |
 |  |  | model | not modelled | not modelled | not modelled |
 | function | at most 0 | schematic | 0 | 0 | 0 |
 |  |  | extracted | 0 | 0 | 0 |
 |  |  | model | not modelled | not modelled | not modelled |
-| brownout_hold (V) | at most 0.2 | schematic | 6.02e-06 | 1.04e-05 | 4.33e-06 |
+| brownout_hold (V) | at most 0.2 | schematic | 6.02e-06 | 1.04e-05 | 4.38e-06 |
 |  |  | extracted | 6.11e-06 | 1.05e-05 | 4.36e-06 |
 |  |  | model | not modelled | not modelled | not modelled |
 | ripple_edges | at most 0 | schematic | 0 | 0 | 0 |
 |  |  | extracted | 0 | 0 | 0 |
 |  |  | model | not modelled | not modelled | not modelled |
-| iq_above_falling (uA) | at most 2 | schematic | 0.716 | 0.63 | 0.873 |
-|  |  | extracted | 0.715 | 0.628 | 0.872 |
+| iq_above_falling (uA) | at most 2 | schematic | 0.768 | 0.683 | 0.898 |
+|  |  | extracted | 0.767 | 0.682 | 0.897 |
 |  |  | model | not modelled | not modelled | not modelled |
-| pin_current (uA) | at most 1 | schematic | 0.000526 | 0.00036 | 0.000391 |
-|  |  | extracted | 0.0018 | 0.000592 | 0.00039 |
+| pin_current (uA) | at most 1 | schematic | 0.000527 | 0.000769 | 0.0994 |
+|  |  | extracted | 0.079 | 0.000592 | 0.0841 |
 |  |  | model | not modelled | not modelled | not modelled |
 
-Every row is met with the core extracted. The stretch row vth_drift reads up to 19.4 mV over its 15 mV in 3 of 24 extracted samples (worst ss_cold sample 8). Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show. The model's vth_drift is the spread of its trimmed threshold between 0 and 85 C at the code the trim procedure picks.
+Every row is met with the core extracted. The stretch row vth_drift reads up to 19.8 mV over its 15 mV in some extracted samples (worst ss_cold sample 8, doc/crossings.md). Its figures carry the simulator's missing resistor temperature coefficient, about 0.17 mV/K at vdd from the `core` bench (doc/failures.md), which silicon should not show. The model's vth_drift is the spread of its trimmed threshold between 0 and 85 C at the code the trim procedure picks.
 
 The row on the core alone comes from that `signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog, on Magic's extraction of every unit, 20 samples at each corner) and, for the schematic, from `signoff sim signoff/disloc_core.toml ratios --schematic` on commit 5182116, whose core is unchanged since:
 
@@ -96,27 +96,27 @@ The extracted run prints listed figures that no row judges:
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.4e-6, 7.0e-8, 6.1e-9 | 3.8e-3, 1.0e-7, 7.6e-9 | 7.2e-6, 8.3e-8, 1.2e-8 |
+| powerup, highest vok from 1.2 V on 10 us, 1 ms and 100 ms ramps (V) | 6.3e-6, 7.0e-8, 6.1e-9 | 3.8e-3, 1.0e-7, 7.6e-9 | 7.1e-6, 8.5e-8, 1.2e-8 |
 | powerup, hold release on the same ramps (V) | 3.60, 1.97, 1.71 | 4.40, 2.29, 1.94 | 4.40, 1.61, 1.32 |
-| powerup, delay from the top of the 10 us ramp to the release (us) | 45.0 | 41.0 | 23.9 |
-| powerup, release edges on each ramp | 1, 1, 1 | 1, 1, 2 | 1, 1, 1 |
-| powerup, highest d - vdd (V) | under 1e-14 | under 1e-14 | under 1e-14 |
-| step, lowest d after a release and highest d after a lockout (V) | 2.32, 1.50 | 2.37, 1.37 | 2.51, 1.71 |
+| powerup, delay from the top of the 10 us ramp to the release (us) | 44.8 | 40.8 | 23.8 |
+| powerup, release edges on each ramp | 1, 1, 2 | 1, 1, 2 | 1, 1, 1 |
+| powerup, highest d - vdd (V) | under 1e-13 | under 1e-13 | under 1e-13 |
+| step, lowest d after a release and highest d after a lockout (V) | 2.02, 1.42 | 1.93, 1.23 | 2.21, 1.77 |
 | iq at 3.6 V (uA) | 0.886 | 0.750 | 1.103 |
 | iq, highest static current over a 0 to 4.4 V staircase (uA) | 1.13 at 4.4 V | 0.96 at 4.4 V | 1.39 at 4.4 V |
-| iq, 10 mV below the rising threshold (uA) | 0.788 | 0.702 | 0.908 |
-| model, falling-threshold error (mV) | 0.79 | 0.73 | 1.27 |
+| iq, 10 mV below the rising threshold (uA) | 0.788 | 0.702 | 0.909 |
+| model, falling-threshold error (mV) | 0.38 | 0.33 | 1.55 |
 
-On the 10 us ramp the hold lets go at the top of the ramp, and the release follows once `g` has settled. On the 100 ms ramp at ss_cold `vok` follows vdd below 0.87 V before the hold engages, which counts as a second release edge. It is low from 0.87 V up, inside the specification's 1.2 V and its 1.0 V aim (doc/failures.md).
+On the 10 us ramp the hold lets go at the top of the ramp, and the release follows once `g` has settled. On the 100 ms ramp at tt and ss_cold `vok` follows vdd below 0.65 V and 0.87 V before the hold engages, which counts as a second release edge. It is low from there up, inside the specification's 1.2 V and its 1.0 V aim (doc/failures.md).
 
-The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length (22 min on 8 cores). Its run on commit 5ec4ec2 ended SIGNOFF PASS: all 13 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run.
+The crossings of the ranges (ss and ff at a 2.6 V supply, ss with low and ff with high passives, sf and fs at 0 C and 85 C) are a third configuration, signoff/crossings.toml, which includes disloc.toml. It runs outside CI because of its length (22 min on 8 cores). Its run on commit aa73e75 ended SIGNOFF PASS: all 13 rows at all eleven corners (the stretch row vth_drift aside, as above) and both faults caught. doc/crossings.md holds that run.
 
-The low-supply hold, run alone on its block bench (`signoff sim signoff/crossings.toml hold` at tt, sf and fs at 0 and 85 C, and `signoff sim signoff/disloc.toml hold --at temp=85,0` for ss and ff, on the circuits of 5ec4ec2):
+The low-supply hold, run alone on its block bench (`signoff sim signoff/crossings.toml hold` at tt, sf and fs at 0 and 85 C, and `signoff sim signoff/disloc.toml hold --at temp=85,0` for ss and ff, on the circuits of aa73e75):
 
 | corner | engage (V) | release (V) | current once released at 4.4 V (nA) | engages again on a 0.1 V/ms fall (V) |
 | --- | --- | --- | --- | --- |
-| tt | 0.81 | 1.97 | 13.3 | 1.48 |
-| ss, 0 C | 0.95 | 2.29 | 16.7 | 1.65 |
+| tt | 0.82 | 1.97 | 13.3 | 1.48 |
+| ss, 0 C | 0.94 | 2.29 | 16.7 | 1.65 |
 | ss, 85 C | 0.69 | 1.76 | 6.3 | 1.16 |
 | ff, 0 C | 0.87 | 2.15 | 23.7 | 1.62 |
 | ff, 85 C | 0.60 | 1.61 | 9.4 | 1.14 |
@@ -127,7 +127,7 @@ The low-supply hold, run alone on its block bench (`signoff sim signoff/crossing
 
 The bench ramps to 4.4 V in 1 ms and falls at 0.1 V/ms. On slower ramps at 85 C the release comes lower, down to 1.12 V at fs (doc/design_review.rst, C1).
 
-The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md).
+The datasheet (doc/datasheet.md) states these figures as a chip team reads them, with the curves of `make sweeps` (doc/sweeps.md, on the circuits of aa73e75). Its longer mismatch run (32 samples at each corner) met vth_rise and hysteresis in every sample.
 
 Open items are listed, with their reasons, in signoff/pending: the stretch row vth_drift, held by the simulator (its reason starts with `tool:`). The hold's late or missing re-engagement at 85 C on a slow fall is open in doc/failures.md.
 
@@ -174,15 +174,15 @@ where N and (R1 + R_th)/R2 follow the code from the core's segment resistances, 
 
 The `model` bench (`python3 -m disloc_model bench`, a command bench of signoff/disloc.toml) fits the parameters at each corner from block simulations on the same netlists: V_F, its slope and the crossing current of the two composite diodes at 0, 27 and 85 C (n_F from I_c R2), every segment of the extracted core from a forced current, the buffer's trip level of `d` on the buffer alone, and the supply at which `d` of the core and the sense reaches it, with the core's ports tied as the switches tie them at code 00000. It writes model.params, runs the slow triangle of the `threshold` bench on the model and on the transistors, and prints the magnitude of the rising-threshold difference as vth_error_mv. It also prints the difference on the falling threshold and, at the code the trim procedure picks for the part, on the rising threshold at 0 and 85 C.
 
-Figures from the `model` bench of `signoff run signoff/crossings.toml` on commit 5ec4ec2 (core extracted, no mismatch):
+Figures from the `model` bench of `signoff run signoff/crossings.toml` on commit aa73e75 (core extracted, no mismatch):
 
 | corner | V_F (V) | V_F slope (mV/K) | n_F | V_off rising, falling (mV) | model rising (V) | transistors rising (V) | vth_error_mv (limit 10) | falling error (mV) | trimmed error at 0 and 85 C (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.3444 | -3.472 | 1.0153 | 7.8, 8.6 | 2.9889 | 2.9905 | 1.57 | 0.79 | 1.07, 0.91 (code +1) |
-| ss_cold | 1.4495 | -3.494 | 1.0165 | 8.7, 9.5 | 3.0078 | 3.0096 | 1.73 | 0.73 | 1.32, 0.00 (code -1) |
-| ff_hot | 1.1341 | -3.446 | 1.0141 | 8.0, 8.8 | 2.9706 | 2.9735 | 2.86 | 1.27 | 0.69, 1.93 (code +1) |
+| tt | 1.3444 | -3.472 | 1.0153 | 7.7, -4.0 | 2.9889 | 2.9905 | 1.59 | 0.38 | 1.02, 0.39 (code +1) |
+| ss_cold | 1.4495 | -3.494 | 1.0165 | 8.7, -8.0 | 3.0078 | 3.0099 | 2.13 | 0.33 | 1.34, 0.02 (code -1) |
+| ff_hot | 1.1341 | -3.446 | 1.0141 | 8.1, 2.8 | 2.9706 | 2.9730 | 2.38 | 1.55 | 0.82, 1.89 (code +1) |
 
-At the eleven corners of that run vth_error_mv reads 1.27 to 2.86 mV, worst at ff_hot, and the falling error 0.59 to 1.57 mV. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails. The buffer's trip level of `d` is fitted with `share` tied to vdd, that is with the hold released.
+At the eleven corners of that run vth_error_mv reads 1.59 to 3.17 mV, worst at sf_hot, and the falling error 0.08 to 1.70 mV. The buffer's trip levels of `d`, one each way because the first stage has hysteresis at `d`, come from a slow triangle of `d` on the buffer alone with `share` tied to vdd, that is with the hold released. A DC sweep settled on either branch and put the model 7 to 23 mV off (doc/failures.md). A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-26, on commit 5de8a4a, with disloc_core extracted from its layout and every other block as a schematic. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
+We ran `signoff run signoff/crossings.toml` (configuration crossings) on 2026-12-26, on commit aa73e75, with disloc_core extracted from its layout and every other block as a schematic. It adds eight corners at the crossings of the ranges to tt, ss_cold and ff_hot. Rows that name their corners run at those alone, and every other row runs at all eleven. The run is made outside CI by `make crossings`, and this page is written from it by scripts/crossings_table.py.
 
 | corner | process | resistors and capacitors | vdd (V) | temperature (C) |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The table is signoff's own, with failures included.
 | supply current at 3.6 V, averaged over a settled transient window | at most 2 | 0.88603 | uA | tt | 0.88603 | 0.88603 | met on the schematic |
 | highest output level while VDD rises from 1.2 V to 25 mV below the rising threshold, on a 1 ms ramp from 0 V to the corner supply | at most 0.2 | 1.4796e-07 | V | fs_hot | 5.4488e-08 | 1.4796e-07 | met on the schematic |
 | from the midpoint of a 100 mV supply step centred on either threshold to the output crossing half supply, both directions printed | at most 50 | 35.93 | us | ff_highres_hot | 22.859 | 35.93 | met on the schematic |
-| magnitude of the model's rising threshold less the transistors' with the core extracted, model parameters taken at the same corner | at most 10 | 23.04 | mV | sf_cold | 7.177 | 23.04 | missed on the schematic |
+| magnitude of the model's rising threshold less the transistors' with the core extracted, model parameters taken at the same corner | at most 10 | 3.166 | mV | sf_hot | 1.59 | 3.166 | met on the schematic |
 | highest less lowest trimmed rising threshold over 0 C to 85 C | at most 15 | 19.774 | mV | ss_cold sample 8 | 0.356 | 19.774 | missed on the schematic (stretch) |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong output states at the checkpoints of a supply cycle, plus output edges beyond the two expected | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -49,7 +49,7 @@ Every value that the run judged, by corner. Mismatch rows give the range over th
 | iq | uA | 0.88603 |  |  |  |  |  |  |  |  |  |  |
 | lockout_hold | V | 7.0369e-08 | 1.0132e-07 | 8.4667e-08 | 6.3114e-08 | 5.4488e-08 | 1.0198e-07 | 8.4362e-08 | 6.1845e-08 | 7.5726e-08 | 1.2078e-07 | 1.4796e-07 |
 | response | us | 30.526 to 31.538 | 35.241 to 35.745 | 22.859 to 28.641 | 35.241 to 35.895 | 22.859 to 28.641 | 27.416 to 28.535 | 30.476 to 35.93 | 31.596 to 33.962 | 27.851 to 31.437 | 31.035 to 32.216 | 25.161 to 32.77 |
-| model_agreement | mV | 14.16 | 18.93 | 8.075 | 18.93 | 8.075 | 14.097 | 10.386 | 23.04 | 9.677 | 17.413 | 7.177 |
+| model_agreement | mV | 1.59 | 2.126 | 2.38 | 2.126 | 2.38 | 1.838 | 2.154 | 1.947 | 3.166 | 1.648 | 1.868 |
 | vth_drift | mV | 3.237 to 16.687 | 6.236 to 19.774 | 0.356 to 13.061 |  |  |  |  |  |  |  |  |
 | function_typical |  | 0 |  |  |  |  |  |  |  |  |  |  |
 | function |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -61,5 +61,5 @@ Every value that the run judged, by corner. Mismatch rows give the range over th
 ## Verdict
 
 ```
-SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS crossings: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```

@@ -1,15 +1,15 @@
 # Disloc datasheet
 
-Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 92 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.886 uA at 3.6 V and needs no bandgap, comparator or clock.
+Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 105 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.886 uA at 3.6 V and needs no bandgap, comparator or clock.
 
-- Rising threshold 3.00 V after trim, 2.985 V to 3.013 V over 0 to 85 C, every corner and mismatch sample run
-- Hysteresis 89 to 95 mV (mean and 3 sigma of mismatch at every corner)
+- Rising threshold 3.00 V after trim, 2.983 V to 3.011 V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis 95 to 114 mV (mean and 3 sigma of mismatch at every corner)
 - 0.886 uA at 3.6 V, 1.39 uA at most from 0 to 4.4 V outside the output edges
 - Output held in lockout from 0.9 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
 - Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
 
-The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/crossings.toml` on commit 5ec4ec2 with the core extracted, at the three corners of the sign-off and their mismatch samples.
+The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/crossings.toml` on commit aa73e75 with the core extracted, at the three corners of the sign-off and their mismatch samples.
 
 ## Pins
 
@@ -40,35 +40,35 @@ Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, vok loade
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.891 | 2.984 | 3.080 | V | vth_rise, extracted |
-| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.985 | 2.999 | 3.013 | V | vth_trimmed, extracted |
-| hysteresis | code 00000, mean -/+ 3 sigma | 89.3 | 92.1 | 95.2 | mV | hysteresis, extracted |
-| falling threshold, untrimmed | code 00000, lowest and highest of 32 samples at each corner | 2.853 | 2.900 | 2.986 | V | longer mismatch run, extracted (one misread sample left out, doc/failures.md) |
-| trimmed threshold drift | 0 to 85 C, every sample | 0.1 | | 19.4 | mV | vth_drift, extracted (see the resistor note) |
-| trim step | 27 C, between neighbouring codes | 17.5 | 18.4 | 19.0 | mV | code sweep, extracted |
-| trim range | codes 10000 and 01111 at 27 C | 2.693 | | 3.262 | V | code sweep, extracted |
+| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.891 | 2.982 | 3.077 | V | vth_rise, extracted |
+| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.983 | 3.001 | 3.011 | V | vth_trimmed, extracted |
+| hysteresis | code 00000, mean -/+ 3 sigma | 95.2 | 104.9 | 113.9 | mV | hysteresis, extracted |
+| falling threshold, untrimmed | code 00000, lowest and highest of 32 samples at each corner | 2.835 | 2.879 | 2.945 | V | longer mismatch run, extracted |
+| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 19.8 | mV | vth_drift, extracted (see the resistor note) |
+| trim step | 27 C, between neighbouring codes | 16.7 | 18.3 | 19.5 | mV | code sweep, extracted |
+| trim range | codes 10000 and 01111 at 27 C | 2.691 | | 3.259 | V | code sweep, extracted |
 | supply current | vdd 3.6 V | 0.750 | 0.886 | 1.103 | uA | iq, extracted |
 | supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.128 | 1.387 | uA | iq staircase, extracted |
-| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.628 | 0.715 | 0.872 | uA | iq_above_falling, extracted |
-| response | 100 mV step across either threshold to vok at half supply | 20.9 | 34.5 | 39.2 | us | response, extracted |
+| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.682 | 0.767 | 0.897 | uA | iq_above_falling, extracted |
+| response | 100 mV step across either threshold to vok at half supply | 22.9 | 31.5 | 35.7 | us | response, extracted |
 | output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 1.0e-7 | V | lockout_hold, extracted |
 | hold release | 1 ms ramp | 1.61 | 1.97 | 2.29 | V | powerup, extracted (listed figure) |
-| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.0018 | uA | pin_current, extracted |
-| model error, rising threshold | code 00000, each corner | 1.57 | 1.57 | 2.86 | mV | model_agreement, extracted and model |
+| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.084 | uA | pin_current, extracted |
+| model error, rising threshold | code 00000, each corner | 1.59 | 1.59 | 2.38 | mV | model_agreement, extracted and model |
 
-The rows named by the specification's limits or the project's own rows come from `signoff run signoff/crossings.toml` on commit 5ec4ec2 (SIGNOFF PASS), at its corners tt, ss_cold and ff_hot, with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
+The rows named by the specification's limits or the project's own rows come from `signoff run signoff/crossings.toml` on commit aa73e75 (SIGNOFF PASS), at its corners tt, ss_cold and ff_hot, with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
 
 ## Typical characteristics
 
-Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (on the circuits of commit 2f7d3ac), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
+Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (on the circuits of commit aa73e75), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
 
 ![rising and falling threshold against temperature](threshold_temperature.png)
 
-The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner (00000 at tt and ss_cold), on the transistors (solid) and on the model (dashed). The notch at 35 C on the trimmed rising curve at ff_hot is an early release of 7 mV that is still open (doc/failures.md, a sagging Schmitt output).
+The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner (00001 at tt and ff_hot, 00000 at ss_cold), on the transistors (solid) and on the model (dashed).
 
 ![rising threshold against trim code](threshold_codes.png)
 
-The rising threshold of every code at tt and 27 C. The model follows the transistors within 4.6 mV over the whole range.
+The rising threshold of every code at tt and 27 C. The model follows the transistors within 4.7 mV over the whole range.
 
 ![supply current against supply](supply_current.png)
 
@@ -76,7 +76,7 @@ The supply current on a 2 V/s ramp from 0 V to 4.4 V and back at tt. The spikes 
 
 ![power-up and brown-out](waves.png)
 
-A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us. `vok` rises at 3.11 V on the ramp and stays low for 143 us around the dip.
+A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us. `vok` rises at 3.10 V on the ramp and stays low for 105 us around the dip.
 
 ## Trim procedure
 
@@ -90,7 +90,7 @@ A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 
 
 ## Application notes
 
-Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at ss and 0 C, where it follows vdd up to 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled.
+Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at tt and at ss and 0 C, where it follows vdd up to 0.65 V and 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled.
 
 Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
 
@@ -108,4 +108,4 @@ Resistor temperature coefficient. ngspice applies no temperature coefficient to 
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.9 mV of the transistors' at the three corners. Its falling threshold lies within 1.3 mV of the transistors' at the same corners, and its trimmed threshold within 1.9 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.4 mV of the transistors' at the three corners. Its falling threshold lies within 1.6 mV of the transistors' at the same corners, and its trimmed threshold within 1.9 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.

@@ -194,3 +194,15 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Trial: no feedback PMOS, and `y` shorting three quarters of a four-device limiter, so the pull-down on `x1` grows four times once released. iq_above_falling fell to 0.80 uA at fs_cold, but the ripple case then failed at tt as well, because a current ratio of four moves the trip of a PMOS near its threshold by tens of millivolts only.
 - Trial: a 4.5 fF MIM from `y` to `d`, whose edge moves `d` by about 0.3 V the way of the decision. The ripple cases then read one edge each way at eleven corners (crossings run on 5ec4ec2), and the slowest response was 40.5 us. A review of it found three edges with 70 and 75 kHz ripple on a 2 V/s ramp at ss with low resistors and 0 C on the schematic core, which we did not reproduce on the extracted core, and pointed out that the kick holds a decision only until nanoamps on `d` remove its charge (doc/design_review.rst, K1 and K2).
 - Fix: a 2 MOhm res_xhigh_po at the source of the first stage, shorted by a PMOS gated by `y` in lockout. Once released, the stage's current, at most the limiter's, drops about 0.2 V across it, so `d` must fall that much further before `x1` rises. The hysteresis holds at DC and costs no current beyond the limiter's. It adds about 13 mV at tt and 19 mV at ss_cold to the hysteresis row (105 and 111 mV, no mismatch). 3 MOhm gave 111 and 120 mV. The ripple cases read one edge each way at tt, ss_cold, ff_hot, ss_lowres_cold and ss_cold_low, and 70 and 80 kHz on a 2 V/s ramp at ss_lowres_cold also gave one edge each way (probe decks). The slowest response is 35.7 us and iq_above_falling 0.90 uA at three corners (`signoff sim`, 2026-12-26).
+
+## Model fitted on the wrong branch of the buffer
+
+- Seen in the crossings run once the first stage had its source resistor: model_agreement read 7.2 to 23.0 mV at seven of eleven corners, and the clean run failed the row that the twin switch fault must move.
+- Cause: the model bench read the buffer's trip levels of `d` from DC sweeps up and down. With hysteresis at `d` the sweep settled on either branch, and it read the rising trip at 1.55 V and the falling one at 1.97 V, the wrong way round.
+- Fix: the trip levels come from a slow triangle of `d` in a transient, 5 ms each way, with `d` taken from the triangle's equation at each edge (1.87 V rising and 1.55 V falling at tt). The run then read 1.59 to 3.17 mV at eleven corners and caught both faults (doc/crossings.md).
+
+## Output follows vdd below 0.9 V on a 100 ms ramp
+
+- Seen in the `powerup` bench on the second form: on the 100 ms ramp `vok` follows vdd up to 0.65 V at tt and 0.87 V at ss_cold before the hold engages, which the bench counts as a second release edge. It is under 8 nV from 1.2 V up to the threshold at every corner.
+- Cause: below the PMOS threshold the buffer's chain reads a release by default, and on a slow ramp the capacitor on `share` no longer holds it at vss, so the hold engages only once its own PMOS conducts.
+- Status: inside the specification, which asks for lockout from 1.2 V and aims at 1.0 V. No row counts the edge.
