@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .codes import bits, pattern
@@ -164,15 +165,25 @@ def kit_header(process="tt", res="typ", cap="typ", seed=1, temp=27.0, vdd=3.6, o
     for path in re.findall(r"(?m)^\.include (\S+)", text):
         if not Path(path).is_file():
             raise TrimError(f"the kit has no {path} for process {process}, res {res} and cap {cap} (res and cap go both typ, or both high or low)")
-    # The follower wells' pw2dn junctions, as signoff/disloc.toml loads them
-    wells = [Path(root, "sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice"),
-             Path(__file__).resolve().parents[1] / "circuits/disloc_pw2dn.spice"]
-    for path in wells:
-        if not path.is_file():
-            raise TrimError(f"{path} does not exist, and disloc_sense needs it for its well junctions")
-    lines = text.split("\n") + [f".include {path}" for path in wells]
+    lines = text.split("\n") + [f".include {path}" for path in config_includes(root)]
     lines += [f".option seed={int(seed)} {options}".rstrip(), f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
+
+
+def config_includes(root):
+    """The model files that signoff/disloc.toml adds to every simulation (spice.include)."""
+    project = Path(__file__).resolve().parents[1]
+    config = project / "signoff/disloc.toml"
+    try:
+        entries = tomllib.loads(config.read_text()).get("spice", {}).get("include", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TrimError(f"cannot read the spice includes of {config}: {error}") from None
+    paths = [Path(entry.replace("$PDK_ROOT", str(root))) for entry in entries]
+    paths = [path if path.is_absolute() else project / path for path in paths]
+    for path in paths:
+        if not path.is_file():
+            raise TrimError(f"{path}, which {config} includes in every simulation, does not exist")
+    return paths
 
 
 def _section(path, name):

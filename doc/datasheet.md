@@ -90,15 +90,15 @@ A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 
 
 ## Application notes
 
-Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at tt and at ss and 0 C, where it follows vdd up to 0.65 V and 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled.
+Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at tt and at ss and 0 C, where it follows vdd up to 0.65 V and 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. These figures are from the `powerup` bench of `signoff run signoff/crossings.toml` on aa73e75 at tt, ss_cold and ff_hot, core extracted.
 
 Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
 
-Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. The pull-down acts only on a pin that reads low, so a pin driven high by a fuse meets leakage alone, at most 1.1 nA from 0 V to the corner supply (row pin_current). An open pin rose to at most 0.33 V on 10 us, 1 ms and 100 ms ramps at the eleven corners of the sign-off and its crossings (a scratch deck on the switch of commit 2c66bc9, outside CI). A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
+Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. The pull-down acts only on a pin that reads low, so a pin driven high by a fuse draws at most 84 nA from 0 V to the corner supply (row pin_current, `signoff run signoff/crossings.toml` on aa73e75, eleven corners, core extracted). With the first form of the buffer it drew at most 1.1 nA (run on 2f7d3ac). Why it rose has not been traced. An open pin rose to at most 0.33 V on 10 us, 1 ms and 100 ms ramps at the eleven corners of the sign-off and its crossings (a scratch deck on the switch of commit 2c66bc9, outside CI). A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
 
-Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. Once released, that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at `d`, so neither the dip of `d` when the hysteresis switch closes nor supply ripple undoes a decision. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.87 uA (`iq` bench at the three corners). Supply ripple of 50 mV peak to peak at 1 to 100 kHz on a slow ramp through either threshold gives exactly one output edge (`ripple` bench at eleven corners).
+Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. Once released, that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at `d`, so neither the dip of `d` when the hysteresis switch closes nor supply ripple undoes a decision. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.90 uA (`iq` bench at tt, ss_cold and ff_hot). Supply ripple of 50 mV peak to peak at 1, 10, 30 and 100 kHz on a 10 V/s ramp through either threshold gives exactly one output edge (`ripple` bench at eleven corners). Both come from `signoff run signoff/crossings.toml` on aa73e75, core extracted.
 
-Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.135 mV/K at vdd that silicon should not show. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with the per-device card's coefficients (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K²) applied by hand in the `core` bench, where the bracket's slope is then -0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
+Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.13 mV/K at the bracket, 0.16 mV/K at vdd, that silicon should not show (`core` bench at tt, core extracted, on 1eac466, whose core and sense followers are those of this release). The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with the per-device card's coefficients (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K²) applied by hand in the `core` bench, where the bracket's slope is then -0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
 
 ## Layout
 
