@@ -202,7 +202,7 @@ make datasheet-plots  # the datasheet's curves in doc/ from the sweeps' run fold
 
 signoff, crossings and sweeps each rebuild the layout first, so they must not run at the same time. The command benches `trim` and `model` and the sweeps are Python (3.11 or later) with no package beyond the standard library. The plots need matplotlib, which CI does not install because no check uses it.
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit c0b8272 with an empty HOME, on an otherwise idle machine with 8 cores, it passed 147 tests and ended SIGNOFF PASS on both configurations in 7 min 43 s of wall time and 42 min 25 s of CPU time (user and system). The commits after c0b8272 change only this paragraph.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit e5a0d55 with an empty HOME, on an otherwise idle machine with 8 cores, it passed 147 tests and ended SIGNOFF PASS on both configurations in 7 min 57 s of wall time and 44 min 31 s of CPU time (user and system). The commits after e5a0d55 change only this paragraph.
 
 ## Trim procedure
 
