@@ -1,7 +1,7 @@
 Disloc fast brown-out below the main path's range and back under the threshold
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * Up to the peak and down to the start level, then a 10 us fall to the bottom, 30 us there

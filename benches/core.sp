@@ -1,4 +1,4 @@
-Disloc composite diodes, crossing current and bracket
+Disloc composite diodes, crossing current and both static thresholds
 
 * COMPOSITE DIODES
 * Kit devices at the sizes of disloc_sense and disloc_core, fed with one swept current.
@@ -19,23 +19,28 @@ xq3f vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3g vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* THE PROJECT'S CORE AT CODE 00000, LOCKED
-* The hysteresis switch is held in lockout from the bench, so a static sweep gives the rising
-* threshold. A second core with nothing on its tap reads 1/N from the same resistor corner.
-xcore vdd vss tap lo g ce1 ce2 cr2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
-xsense vdd vss g ce1 ce2 cr2t d share disloc_sense
-vshare share vdd 0
-xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 t4 t3 t2 t1 t0 lock hold disloc_switch
-xref vdd vss rtap rlo rg re1 re2 rr2t r1 r2 r3 r4 r5 r6 rm1 rm2 rm3 rm4 rm5 rm6 disloc_core
-xrefswitch vdd vss r1 r2 r3 r4 r5 r6 rtap rm1 rm2 rm3 rm4 rm5 rm6 t4 t3 t2 t1 t0 lock hold disloc_switch
+* MACRO WITH ITS STATES TIED
+* The core, both senses and the switches, with lock, hold and bod tied, so that a DC sweep of the
+* supply gives a static threshold at each sense. d and db cross 2.0 V near the buffer's trip.
+.subckt bench_macro vdd vss trim4 trim3 trim2 trim1 trim0 lock bod d db
+xcore vdd vss tap tap2 gc e1 e2 r2t gbc e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6 disloc_core
+vbranch gc g 0
+vbranchb gbc gb 0
+xsense vdd vss g e1 e2 r2t d vdd disloc_sense
+xsenseb vdd vss gb e1b e2b r2tb db vdd disloc_sense
+xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 tap2 k1 k2 k3 k4 k5 k6 trim4 trim3 trim2 trim1 trim0 lock vss bod disloc_switch
 cd d vss 20f
-rt4 t4 vss 1k
-rt3 t3 vss 1k
-rt2 t2 vss 1k
-rt1 t1 vss 1k
-rt0 t0 vss 1k
-rlock lock vdd 1k
-rhold hold vss 1k
+cdb db vss 20f
+.ends bench_macro
+
+* rise: lockout, flag asserted; fall: released, flag released; back: released, flag asserted
+xrise vdd vss vss vss vss vss vss vdd vdd drise dbrise bench_macro
+xrisem16 vdd vss vdd vss vss vss vss vdd vdd drisem16 dbrisem16 bench_macro
+xrisep15 vdd vss vss vdd vdd vdd vdd vdd vdd drisep15 dbrisep15 bench_macro
+xfall vdd vss vss vss vss vss vss vss vss dfall dbfall bench_macro
+xfallm16 vdd vss vdd vss vss vss vss vss vss dfallm16 dbfallm16 bench_macro
+xfallp15 vdd vss vss vdd vdd vdd vdd vss vss dfallp15 dbfallp15 bench_macro
+xback vdd vss vss vss vss vss vss vss vdd dback dbback bench_macro
 
 * LONE RESISTOR
 iprobe vdd rp dc 1u
@@ -50,110 +55,142 @@ let temps[0] = 0
 let temps[1] = 27
 let temps[2] = 85
 let vf = vector(3)
-let bracket = vector(3)
-let bracket_kit = vector(3)
-let bracket_combined = vector(3)
-let res = vector(3)
-let vf_kit = vector(3)
-let vf_combined = vector(3)
-let failures = vector(2)
+let failures = 0
+
+* COMPOSITE DIODES AT THEIR CROSSING
 let index = 0
 while index < 3
   let t = temps[index]
   option temp=$&t
-  let failures[1] = 0
-
-  * COMPOSITE DIODE AT THE CROSSING
   dc iref 20n 300n 0.5n
   let diff = v(g1) - v(g3)
   let ic = -1
   let vfc = -1
   meas dc ic when diff=0
   meas dc vfc find v(g1) when diff=0
-  if ic < 0 | vfc < 0
-    echo "error: no crossing of the composite diodes at $&t C"
-    let failures[0] = failures[0] + 1
-    let failures[1] = 1
-    let ic = 100e-9
-  end
-
-  * KIT COEFFICIENTS BY HAND
-  * ngspice holds res_xhigh_po at its 27 C value, so every resistor, R2 with the rest, would be
-  * (1 + tc1 (T - 25) + tc2 (T - 25)^2)/(1 + 2 tc1 + 4 tc2) times larger on silicon, with the
-  * cards' tnom of 25 C and tc2 = 2.7e-6/K^2. Ratios stay, and only the crossing current moves,
-  * so V_F is read again at the current scaled back by that factor.
-  let dt = t - 25
-  let kit_factor = (1 - 1.47e-3*dt + 2.7e-6*dt*dt)/(1 - 1.47e-3*2 + 2.7e-6*4)
-  let combined_factor = (1 - 2.47e-3*dt + 2.7e-6*dt*dt)/(1 - 2.47e-3*2 + 2.7e-6*4)
-  let ikit = ic/kit_factor
-  let icombined = ic/combined_factor
   let ihigh = ic*1.2
   let ilow = ic/1.2
-  let vfkit = -1
-  let vfcombined = -1
   let vfhigh = -1
   let vflow = -1
-  meas dc vfkit find v(g1) at=$&ikit
-  meas dc vfcombined find v(g1) at=$&icombined
   meas dc vfhigh find v(g1) at=$&ihigh
   meas dc vflow find v(g1) at=$&ilow
-  let vf[index] = vfc
-  let vf_kit[index] = vfkit
-  let vf_combined[index] = vfcombined
-  if vfkit < 0 | vfcombined < 0 | vfhigh < 0 | vflow < 0
-    echo "error: composite diode current out of the sweep at $&t C"
-    let failures[0] = failures[0] + 1
-    let failures[1] = 1
-  end
-  if failures[1] = 0
+  if ic < 0 | vfc < 0 | vfhigh < 0 | vflow < 0
+    echo "error: no crossing of the composite diodes at $&t C"
+    let failures = failures + 1
+  else
+    let vf[index] = vfc
     let ic_na = ic*1e9
     let vf_v = vfc
     let dvf_dlni_mv = 1000*(vfhigh - vflow)/(2*ln(1.2))
     print ic_na vf_v dvf_dlni_mv
   end
-
-  * STATIC THRESHOLD AND BRACKET
-  dc vsupply 2.5 3.6 1m
-  let vth = -1
-  let ratio = -1
-  meas dc vth when v(d)=1.5
-  let divider = v(rtap)/v(vdd)
-  meas dc ratio find divider when v(d)=1.5
-  let bracket[index] = vth*ratio
-  let bracket_kit[index] = vth*ratio + vf_kit[index] - vf[index]
-  let bracket_combined[index] = vth*ratio + vf_combined[index] - vf[index]
-  if vth < 0 | ratio < 0
-    echo "error: d never crosses 1.5 V from 2.5 to 3.6 V at $&t C"
-    let failures[0] = failures[0] + 1
-  else
-    let bracket_v = vth*ratio
-    let vth_static_v = vth
-    print vth_static_v bracket_v
-  end
-
-  op
-  let res[index] = v(rp)/1u
-  let res_kohm = res[index]/1000
-  print res_kohm
   let index = index + 1
 end
 
-* SLOPES, SHARE AND ROOM
-* bracket_slope_mv_per_k carries the per-device card's tc1 of -1.47e-3/K and tc2, which R1
-* nulls. The combined card's -2.47e-3/K and the simulator's own (none) are printed beside it.
-let failed = failures[0]
-if failed > 0
-  echo "error: $&failed measurements failed, no figures printed"
+* STATIC THRESHOLDS
+* ngspice holds res_xhigh_po at its 27 C value, so every resistor is scaled through the corner's
+* var_mult, read back from the lone resistor at 27 C, by (1 + tc1 (T - 25) + tc2 (T - 25)^2)
+* over its value at 27 C: the per-device card's tc1 of -1.47e-3/K first, which R1 and R1' null,
+* then the combined card's -2.47e-3/K. tc2 is 2.7e-6/K^2 in both.
+option temp=27
+op
+let nominal = 2*188.2/(1.354 + 1.41) + 2000*(100 - 0.0592)/1.354
+let scale_27 = v(rp)/1u/nominal
+let tc1s = vector(2)
+let tc1s[0] = -1.47e-3
+let tc1s[1] = -2.47e-3
+let vth = vector(6)
+let vth_m16 = vector(6)
+let vth_p15 = vector(6)
+let vbo = vector(6)
+let vbo_m16 = vector(6)
+let vbo_p15 = vector(6)
+let pass = 0
+while pass < 6
+  let card = floor(pass/3)
+  let t = temps[pass - 3*card]
+  let tc1 = tc1s[card]
+  let dt = t - 25
+  let kit_factor = (1 + tc1*dt + 2.7e-6*dt*dt)/(1 + tc1*2 + 2.7e-6*4)
+  let var_mult = scale_27*kit_factor - 1
+  alterparam sky130_fd_pr__res_xhigh_po__var_mult = $&var_mult
+  reset
+  option temp=$&t
+  dc vsupply 2.4 3.9 1m
+  let vrise = -1
+  let vrisem16 = -1
+  let vrisep15 = -1
+  let vbofall = -1
+  let vbofallm16 = -1
+  let vbofallp15 = -1
+  meas dc vrise when v(drise)=2.0
+  meas dc vrisem16 when v(drisem16)=2.0
+  meas dc vrisep15 when v(drisep15)=2.0
+  meas dc vbofall when v(dbfall)=2.0
+  meas dc vbofallm16 when v(dbfallm16)=2.0
+  meas dc vbofallp15 when v(dbfallp15)=2.0
+  if vrise < 0 | vrisem16 < 0 | vrisep15 < 0 | vbofall < 0 | vbofallm16 < 0 | vbofallp15 < 0
+    echo "error: a sense does not cross 2.0 V from 2.4 to 3.9 V at $&t C"
+    let failures = failures + 1
+  end
+  let vth[pass] = vrise
+  let vth_m16[pass] = vrisem16
+  let vth_p15[pass] = vrisep15
+  let vbo[pass] = vbofall
+  let vbo_m16[pass] = vbofallm16
+  let vbo_p15[pass] = vbofallp15
+  if card = 0
+    let vth_rise_static_v = vrise
+    let vbo_fall_static_v = vbofall
+    print vth_rise_static_v vbo_fall_static_v
+  end
+
+  * LOADS AND THE OTHER STATES
+  if card = 0 & t = 27
+    let vfall = -1
+    let vborise = -1
+    let load_main_a = -1
+    let load_flag_a = -1
+    meas dc vfall when v(dfall)=2.0
+    meas dc vborise when v(dbback)=2.0
+    meas dc load_main_a find i(v.xrise.vbranchb) when v(drise)=2.0
+    meas dc load_flag_a find i(v.xfall.vbranch) when v(dbfall)=2.0
+    if vfall < 0 | vborise < 0 | load_main_a < 0 | load_flag_a < 0
+      echo "error: no balance for the falling threshold, the flag's release or a load at 27 C"
+      let failures = failures + 1
+    end
+    let hysteresis_static_v = vrise - vfall
+    let flag_hysteresis_static_v = vborise - vbofall
+    let load_main_na = load_main_a*1e9
+    let load_flag_na = load_flag_a*1e9
+    let vth_m16_v = vrisem16
+    let vth_p15_v = vrisep15
+    let vbo_m16_v = vbofallm16
+    let vbo_p15_v = vbofallp15
+    print hysteresis_static_v flag_hysteresis_static_v load_main_na load_flag_na
+    print vth_m16_v vth_p15_v vbo_m16_v vbo_p15_v
+  end
+  let pass = pass + 1
+end
+
+* SLOPES
+* load_main_na is the flag's branch current at the rising threshold, load_flag_na the main
+* branch's at V_BO; both sit in the trim procedure's prediction.
+if failures > 0
+  echo "error: $&failures measurements failed, no slopes printed"
 else
   let vf_slope_mv_per_k = 1000*(vf[2] - vf[0])/85
-  let bracket_slope_mv_per_k = 1000*(bracket_kit[2] - bracket_kit[0])/85
-  let bracket_slope_combined_tc_mv_per_k = 1000*(bracket_combined[2] - bracket_combined[0])/85
-  let bracket_slope_simulated_mv_per_k = 1000*(bracket[2] - bracket[0])/85
-  let ptat_share = (bracket[1] - vf[1])/bracket[1]
-  let res_tc1_per_k = (res[2] - res[0])/(res[1]*85)
-  let bracket_room_v = 2.6 - vecmax(bracket)
-  print vf_slope_mv_per_k bracket_slope_mv_per_k bracket_slope_combined_tc_mv_per_k bracket_slope_simulated_mv_per_k
-  print ptat_share res_tc1_per_k bracket_room_v
+  let vth_slope_mv_per_k = 1000*(vth[2] - vth[0])/85
+  let vth_slope_m16_mv_per_k = 1000*(vth_m16[2] - vth_m16[0])/85
+  let vth_slope_p15_mv_per_k = 1000*(vth_p15[2] - vth_p15[0])/85
+  let vbo_slope_mv_per_k = 1000*(vbo[2] - vbo[0])/85
+  let vbo_slope_m16_mv_per_k = 1000*(vbo_m16[2] - vbo_m16[0])/85
+  let vbo_slope_p15_mv_per_k = 1000*(vbo_p15[2] - vbo_p15[0])/85
+  let vth_slope_combined_tc_mv_per_k = 1000*(vth[5] - vth[3])/85
+  let vbo_slope_combined_tc_mv_per_k = 1000*(vbo[5] - vbo[3])/85
+  print vf_slope_mv_per_k vth_slope_mv_per_k vth_slope_m16_mv_per_k vth_slope_p15_mv_per_k
+  print vbo_slope_mv_per_k vbo_slope_m16_mv_per_k vbo_slope_p15_mv_per_k
+  print vth_slope_combined_tc_mv_per_k vbo_slope_combined_tc_mv_per_k
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 Disloc output states over a supply cycle with a dip to 1.0 V
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * 0 V to the corner supply in 20 ms and 5 ms at the top. The supply then dips to 1.0 V, stays

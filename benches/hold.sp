@@ -5,10 +5,13 @@ Disloc low-supply hold on a power-up ramp and a slow fall
 * MACRO LEAVES
 * Wired as in the top, except that the buffer takes its supply through vmeter. Once released
 * its stages rest at the rails, so the meter reads the hold's own current.
-xcore vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
+xcore vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6 disloc_core
 xsense vdd vss g e1 e2 r2t d shareout disloc_sense
-xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 trim4 trim3 trim2 trim1 trim0 lock hold disloc_switch
+xsenseb vdd vss gb e1b e2b r2tb db shareb disloc_sense
+xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 tap2 k1 k2 k3 k4 k5 k6 trim4 trim3 trim2 trim1 trim0 lock hold bod disloc_switch
 xbuffer buffer vss d share g vok lock hold disloc_buffer
+xbufferb vdd vss db shareb gb vokb lockb holdb disloc_buffer
+xflag vdd vss vok vokb bod disloc_flag
 vmeter vdd buffer 0
 vshare shareout share 0
 cwd d vss 5f
@@ -16,7 +19,8 @@ cwg g vss 10f
 cwt tap vss 10f
 cwl lock vss 20f
 cwh hold vss 20f
-cwo lo vss 5f
+cwdb db vss 5f
+cwhb holdb vss 10f
 
 * SUPPLY
 * 0 V to the corner supply in one ramp time (1 ms unless moved), 2 ms at the top, then down

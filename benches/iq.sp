@@ -3,14 +3,15 @@ Disloc quiescent current at 3.6 V and over a staircase of supplies
 .include $ROOT/circuits/disloc.spice
 
 * MACRO AT CODE 00000
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 vmeter supply vdd 0
 .include $ROOT/benches/code00000.sp
 
 * SECOND MACRO WITH OPEN TRIM PINS
-xopen vddopen vss open4 open3 open2 open1 open0 vokopen disloc
+xopen vddopen vss open4 open3 open2 open1 open0 vokopen bodopen disloc
 vmeteropen supply vddopen 0
 cloadopen vokopen vss 1p
+cbodopen bodopen vss 1p
 
 * SUPPLY
 * Five runs, one source each, chosen by fixed, slow, stairs, falling and levels: a 1 ms ramp to

@@ -1,8 +1,9 @@
 Disloc current drawn by trim pins driven high on a slow supply ramp
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 cload vok vss 1p
+cbod bod vss 1p
 
 * SUPPLY
 * 0 V to the corner supply in 100 ms, then 5 ms at the top. The ramp passes through the

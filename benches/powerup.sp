@@ -1,7 +1,7 @@
 Disloc output held in lockout on power-up ramps of 10 us, 1 ms and 100 ms
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * The first run ramps slowly for the static rising threshold. Each later run ramps from 0 V

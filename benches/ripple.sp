@@ -1,7 +1,7 @@
 Disloc output edges on slow ramps through both thresholds with supply ripple
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * The first run is a 10 V/s triangle that finds both thresholds. Each later run sits 50 mV

@@ -1,7 +1,7 @@
 Disloc response to 100 mV supply steps across both thresholds
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * The first run is a slow triangle that finds both thresholds. The second steps 50 mV below

@@ -1,7 +1,7 @@
 Disloc supply current from 0 V to 4.4 V and back
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * 2 V/s each way, slow enough that the current is the static one except at the output edges.

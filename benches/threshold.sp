@@ -1,7 +1,7 @@
 Disloc rising and falling thresholds at code 00000
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * 10 us at 0 V, then fast to 2.6 V and 2 V/s up to 3.45 V, so the ramp lag stays near 1 mV.

@@ -1,7 +1,7 @@
 Disloc power-up in 1 ms and a brown-out dip, at code 00000
 
 .include $ROOT/circuits/disloc.spice
-xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok disloc
+xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc
 
 * SUPPLY
 * 0 V to the corner supply in 1 ms, then a dip to 2.5 V (10 us down, 100 us there, 10 us up)

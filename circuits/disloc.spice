@@ -1,14 +1,19 @@
-.subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok
+.subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok bod
 
-xcore vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 disloc_core
+xcore vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6 disloc_core
 xsense vdd vss g e1 e2 r2t d share disloc_sense
-xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 trim4 trim3 trim2 trim1 trim0 lock hold disloc_switch
+xsenseb vdd vss gb e1b e2b r2tb db shareb disloc_sense
+xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 tap2 k1 k2 k3 k4 k5 k6 trim4 trim3 trim2 trim1 trim0 lock hold bod disloc_switch
 xbuffer vdd vss d share g vok lock hold disloc_buffer
+xbufferb vdd vss db shareb gb vokb lockb holdb disloc_buffer
+xflag vdd vss vok vokb bod disloc_flag
 
 * ESTIMATED WIRE LOADS
-* tap, lo and g run mostly inside the drawn core, whose extraction carries them.
+* tap, tap2, g and gb run mostly inside the drawn core, whose extraction carries them.
 cwd d vss 5f
+cwdb db vss 5f
 cwl lock vss 20f
 cwh hold vss 20f
+cwhb holdb vss 10f
 
 .ends disloc

@@ -1,12 +1,12 @@
-.subckt disloc_core vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6
+.subckt disloc_core vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6
 
 * Written by scripts/core_units.py from its unit table. Every resistor is res_xhigh_po at
 * w=1.41 (2 kOhm/sq), built from the units that layout/disloc_core.tcl draws, so only ratios
 * set the threshold and LVS compares unit for unit.
 
-* DIVIDER AND SUPPLY BRANCH
-* rh: hysteresis, shorted once released; 106 mV at tt
-xrh_1 vdd n1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=166.85
+* DIVIDER AND SUPPLY BRANCHES
+* rh: hysteresis, shorted once released
+xrh_1 vdd n1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * s4: 16 steps, in while trim4 = 0
 xs4_1 n1 s4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
@@ -27,10 +27,15 @@ xs0_1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.37
 * rt: centres the rising threshold at tt
 xrt_1 n6 rt_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrt_2 rt_1 rt_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrt_3 rt_2 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.37
+xrt_3 rt_2 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=135.03
 
-* rb: R_bot above lo
-xrb_1 tap rb_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+* ra: sets V_BO
+xra_1 tap ra_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xra_2 ra_1 ra_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xra_3 ra_2 tap2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=92.26
+
+* rb: R_b2
+xrb_1 tap2 rb_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_4 rb_3 rb_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -39,43 +44,42 @@ xrb_6 rb_5 rb_6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_7 rb_6 rb_7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_8 rb_7 rb_8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_9 rb_8 rb_9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrb_10 rb_9 lo vss sky130_fd_pr__res_xhigh_po w=1.41 l=133.48
-
-* rl: lo at 0.45 of vdd
-xrl_1 lo rl_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_2 rl_1 rl_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_3 rl_2 rl_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_4 rl_3 rl_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_5 rl_4 rl_5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_6 rl_5 rl_6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_7 rl_6 rl_7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_8 rl_7 rl_8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_9 rl_8 rl_9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_10 rl_9 rl_10 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_11 rl_10 rl_11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_12 rl_11 rl_12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrl_13 rl_12 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_10 rb_9 rb_10 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_11 rb_10 rb_11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_12 rb_11 rb_12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_13 rb_12 rb_13 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_14 rb_13 rb_14 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_15 rb_14 rb_15 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_16 rb_15 rb_16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_17 rb_16 rb_17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_18 rb_17 rb_18 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_19 rb_18 rb_19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_20 rb_19 rb_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xrb_21 rb_20 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * th: twin of rh, in once released
-xth_1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=106.25
+xth_1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=223.96
 
 * t4: twin of s4
-xt4_1 m1 t4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=170.02
-xt4_2 t4_1 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=170.02
+xt4_1 m1 t4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xt4_2 t4_1 t4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xt4_3 t4_2 t4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xt4_4 t4_3 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
 
 * t3: twin of s3
-xt3_1 m2 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=170.02
+xt3_1 m2 t3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xt3_2 t3_1 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
 
 * t2: twin of s2
-xt2_1 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=85.0
+xt2_1 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
 
 * t1: twin of s1
-xt1_1 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=42.49
+xt1_1 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=80.14
 
 * t0: twin of s0
-xt0_1 m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=21.24
+xt0_1 m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40.07
 
-* r1: (R1 + R_th)/R2 = 18.7 nulls the bracket slope with tc1 = -1.47e-3/K
+* r1: nulls the threshold's slope with tc1 = -1.47e-3/K and the flag's load
 xr1_1 m6 r1_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -100,17 +104,64 @@ xr1_21 r1_20 r1_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_22 r1_21 r1_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_23 r1_22 r1_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_24 r1_23 r1_24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_25 r1_24 r1_25 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_26 r1_25 r1_26 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_27 r1_26 r1_27 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_28 r1_27 r1_28 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_29 r1_28 r1_29 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_30 r1_29 r1_30 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_31 r1_30 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1_25 r1_24 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=181.17
 
 * r2: 553k, crossing current near 99 nA at 27 C
 xr2_1 r2t r2_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr2_2 r2_1 e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+
+* fh: flag hysteresis, shorted once the flag is released
+xfh_1 tap2 fh_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=181.17
+xfh_2 fh_1 k1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=181.17
+
+* u4: twin of s4
+xu4_1 k1 u4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+xu4_2 u4_1 u4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+xu4_3 u4_2 u4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+xu4_4 u4_3 k2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+
+* u3: twin of s3
+xu3_1 k2 u3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+xu3_2 u3_1 k3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+
+* u2: twin of s2
+xu2_1 k3 k4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.92
+
+* u1: twin of s1
+xu1_1 k4 k5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=106.47
+
+* u0: twin of s0
+xu0_1 k5 k6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.25
+
+* r1b: nulls V_BO's slope with the main sense's load
+xr1b_1 k6 r1b_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_2 r1b_1 r1b_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_3 r1b_2 r1b_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_4 r1b_3 r1b_4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_5 r1b_4 r1b_5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_6 r1b_5 r1b_6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_7 r1b_6 r1b_7 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_8 r1b_7 r1b_8 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_9 r1b_8 r1b_9 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_10 r1b_9 r1b_10 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_11 r1b_10 r1b_11 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_12 r1b_11 r1b_12 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_13 r1b_12 r1b_13 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_14 r1b_13 r1b_14 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_15 r1b_14 r1b_15 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_16 r1b_15 r1b_16 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_17 r1b_16 r1b_17 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_18 r1b_17 r1b_18 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_19 r1b_18 r1b_19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_20 r1b_19 r1b_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_21 r1b_20 r1b_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_22 r1b_21 r1b_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_23 r1b_22 r1b_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr1b_24 r1b_23 gb vss sky130_fd_pr__res_xhigh_po w=1.41 l=68.11
+
+* r2b: R2'
+xr2b_1 r2tb r2b_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xr2b_2 r2b_1 e3b vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * PNP UNITS
 * W3p40L3p40 throughout because it matches to 0.22 % in saturation current.
@@ -124,6 +175,16 @@ xq3_5 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_6 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_7 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3_8 vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq1b vss vss e1b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b vss vss e2b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_1 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_2 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_3 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_4 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_5 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_6 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_7 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3b_8 vss vss e3b sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * DUMMIES
 xdlong_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -132,8 +193,8 @@ xdlong_3 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_4 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdeight_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
 xdeight_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xdhysteresis_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=166.85
-xdhysteresis_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=166.85
+xdtwin_four_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xdtwin_four_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
 xqd_1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -154,5 +215,7 @@ xqd_17 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_18 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_19 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_20 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_21 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd_22 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 .ends disloc_core

@@ -1,4 +1,4 @@
-.subckt disloc_switch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 trim4 trim3 trim2 trim1 trim0 lock hold
+.subckt disloc_switch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 tap2 k1 k2 k3 k4 k5 k6 trim4 trim3 trim2 trim1 trim0 lock hold bod
 
 * PIN INPUTS
 xpin4 trim4 t4n t4p hold vdd vss disloc_switch_pin
@@ -29,6 +29,16 @@ xtw3 m2 t3n m3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=12
 xtw2 m3 t2n m4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xtw1 m4 t1n m5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xtw0 m5 t0n m6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* FLAG BRANCH SWITCHES
+* The second supply branch sits at tap2, near 2.2 V at the flag's level, so these see about the
+* gate drive of the twin switches above.
+xswf tap2 bod k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; shorts the flag's hysteresis segment once released
+xuw4 k1 t4p k2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on when trim4 = 0
+xuw3 k2 t3n k3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on when trim3 = 1
+xuw2 k3 t2n k4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xuw1 k4 t1n k5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xuw0 k5 t0n k6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .ends disloc_switch
 

@@ -11,44 +11,58 @@ WIDTH = 1.41  # um
 UNITS = {
     "long": 187.21,  # half of R2
     "eight": 266.98,  # eight trim steps
-    "hysteresis": 166.85,  # five steps
     "four": 133.48,
     "two": 66.74,
     "step": 33.37,  # one trim step, 49.3 kOhm
-    "twin_eight": 170.02,  # twins: 0.637 of their segment, heads included
-    "twin_hysteresis": 106.25,
-    "twin_four": 85.00,
-    "twin_two": 42.49,
-    "twin_step": 21.24,
+    "top": 135.03,  # 199.5 kOhm
+    "tap2": 92.26,  # 136.3 kOhm
+    "branch": 181.17,  # 267.7 kOhm
+    "twin_hysteresis": 223.96,  # twins of the top segments in R1, 1.2007 of their segment
+    "twin_four": 160.27,
+    "twin_two": 80.14,
+    "twin_step": 40.07,
+    "flag_branch": 68.11,  # 100.7 kOhm
+    "flag_twin_four": 212.92,  # twins of the top segments in R1', 1.5951 of their segment
+    "flag_twin_two": 106.47,
+    "flag_twin_step": 53.25,
 }
 
 # SEGMENTS
 # name, upper node, lower node, units in series from the upper end, comment
+# Sizes from scripts/flag_sizing.py --solve, with both senses in place.
 SEGMENTS = (
-    ("rh", "vdd", "n1", [("hysteresis", 1)], "hysteresis, shorted once released; 106 mV at tt"),
+    ("rh", "vdd", "n1", [("long", 1)], "hysteresis, shorted once released"),
     ("s4", "n1", "n2", [("eight", 2)], "16 steps, in while trim4 = 0"),
     ("s3", "n2", "n3", [("eight", 1)], "8 steps"),
     ("s2", "n3", "n4", [("four", 1)], "4 steps"),
     ("s1", "n4", "n5", [("two", 1)], "2 steps"),
     ("s0", "n5", "n6", [("step", 1)], "1 step"),
-    ("rt", "n6", "tap", [("long", 2), ("step", 1)], "centres the rising threshold at tt"),
-    ("rb", "tap", "lo", [("long", 9), ("four", 1)], "R_bot above lo"),
-    ("rl", "lo", "vss", [("long", 13)], "lo at 0.45 of vdd"),
+    ("rt", "n6", "tap", [("long", 2), ("top", 1)], "centres the rising threshold at tt"),
+    ("ra", "tap", "tap2", [("long", 2), ("tap2", 1)], "sets V_BO"),
+    ("rb", "tap2", "vss", [("long", 21)], "R_b2"),
     ("th", "tap", "m1", [("twin_hysteresis", 1)], "twin of rh, in once released"),
-    ("t4", "m1", "m2", [("twin_eight", 2)], "twin of s4"),
-    ("t3", "m2", "m3", [("twin_eight", 1)], "twin of s3"),
+    ("t4", "m1", "m2", [("twin_four", 4)], "twin of s4"),
+    ("t3", "m2", "m3", [("twin_four", 2)], "twin of s3"),
     ("t2", "m3", "m4", [("twin_four", 1)], "twin of s2"),
     ("t1", "m4", "m5", [("twin_two", 1)], "twin of s1"),
     ("t0", "m5", "m6", [("twin_step", 1)], "twin of s0"),
-    ("r1", "m6", "g", [("long", 31)], "(R1 + R_th)/R2 = 18.7 nulls the bracket slope with tc1 = -1.47e-3/K"),
+    ("r1", "m6", "g", [("long", 24), ("branch", 1)], "nulls the threshold's slope with tc1 = -1.47e-3/K and the flag's load"),
     ("r2", "r2t", "e3", [("long", 2)], "553k, crossing current near 99 nA at 27 C"),
+    ("fh", "tap2", "k1", [("branch", 2)], "flag hysteresis, shorted once the flag is released"),
+    ("u4", "k1", "k2", [("flag_twin_four", 4)], "twin of s4"),
+    ("u3", "k2", "k3", [("flag_twin_four", 2)], "twin of s3"),
+    ("u2", "k3", "k4", [("flag_twin_four", 1)], "twin of s2"),
+    ("u1", "k4", "k5", [("flag_twin_two", 1)], "twin of s1"),
+    ("u0", "k5", "k6", [("flag_twin_step", 1)], "twin of s0"),
+    ("r1b", "k6", "gb", [("long", 23), ("flag_branch", 1)], "nulls V_BO's slope with the main sense's load"),
+    ("r2b", "r2tb", "e3b", [("long", 2)], "R2'"),
 )
 
 # DUMMIES, as drawn at the ends of each row of units
-RESISTOR_DUMMIES = {"long": 4, "eight": 2, "hysteresis": 2}
-PNP_DUMMIES = 20
+RESISTOR_DUMMIES = {"long": 4, "eight": 2, "twin_four": 2}
+PNP_DUMMIES = 22
 
-PORTS = "vdd vss tap lo g e1 e2 r2t n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6"
+PORTS = "vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6"
 
 
 def resistor_lines():
@@ -80,7 +94,7 @@ def netlist():
         "* w=1.41 (2 kOhm/sq), built from the units that layout/disloc_core.tcl draws, so only ratios",
         "* set the threshold and LVS compares unit for unit.",
         "",
-        "* DIVIDER AND SUPPLY BRANCH",
+        "* DIVIDER AND SUPPLY BRANCHES",
     ]
     lines += resistor_lines()
     lines += [
@@ -90,6 +104,8 @@ def netlist():
         f"xq2 vss vss e2 {PNP}",
     ]
     lines += [f"xq3_{index} vss vss e3 {PNP}" for index in range(1, 9)]
+    lines += [f"xq1b vss vss e1b {PNP}", f"xq2b vss vss e2b {PNP}"]
+    lines += [f"xq3b_{index} vss vss e3b {PNP}" for index in range(1, 9)]
     lines += ["", "* DUMMIES"]
     lines += dummy_lines()
     lines += ["", ".ends disloc_core", ""]
