@@ -22,10 +22,19 @@ xq3h vss vss e3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * MACRO WITH ITS STATES TIED
 * The core, both senses and the switches, with lock, hold and bod tied, so that a DC sweep of the
 * supply gives a static threshold at each sense. d and db cross 2.0 V near the buffer's trip.
+* Every composite diode is raised by vf_shift, which stands in for the resistors' temperature
+* coefficient below.
+.param vf_shift = 0
 .subckt bench_macro vdd vss trim4 trim3 trim2 trim1 trim0 lock bod d db
-xcore vdd vss tap tap2 gc e1 e2 r2t gbc e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6 disloc_core
+xcore vdd vss tap tap2 gc e1c e2c r2tc gbc e1bc e2bc r2tbc n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6 disloc_core
 vbranch gc g 0
 vbranchb gbc gb 0
+vshift1 e1 e1c {vf_shift}
+vshift2 e2 e2c {vf_shift}
+vshift3 r2t r2tc {vf_shift}
+vshift1b e1b e1bc {vf_shift}
+vshift2b e2b e2bc {vf_shift}
+vshift3b r2tb r2tbc {vf_shift}
 xsense vdd vss g e1 e2 r2t d vdd disloc_sense
 xsenseb vdd vss gb e1b e2b r2tb db vdd disloc_sense
 xswitch vdd vss n1 n2 n3 n4 n5 n6 tap m1 m2 m3 m4 m5 m6 tap2 k1 k2 k3 k4 k5 k6 trim4 trim3 trim2 trim1 trim0 lock vss bod disloc_switch
@@ -42,10 +51,6 @@ xfallm16 vdd vss vdd vss vss vss vss vss vss dfallm16 dbfallm16 bench_macro
 xfallp15 vdd vss vss vdd vdd vdd vdd vss vss dfallp15 dbfallp15 bench_macro
 xback vdd vss vss vss vss vss vss vss vdd dback dbback bench_macro
 
-* LONE RESISTOR
-iprobe vdd rp dc 1u
-xrp rp vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=100
-
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -54,7 +59,29 @@ let temps = vector(3)
 let temps[0] = 0
 let temps[1] = 27
 let temps[2] = 85
+* Every vector is made before the first analysis, so that later plots still see it.
 let vf = vector(3)
+let vth = vector(6)
+let vth_m16 = vector(6)
+let vth_p15 = vector(6)
+let vbo = vector(6)
+let vbo_m16 = vector(6)
+let vbo_p15 = vector(6)
+let pass = 0
+let card = 0
+let shift = 0
+let vrise = -1
+let vrisem16 = -1
+let vrisep15 = -1
+let vbofall = -1
+let vbofallm16 = -1
+let vbofallp15 = -1
+let vfall = -1
+let vborise = -1
+let load_main_a = -1
+let load_flag_a = -1
+let shift_kit = vector(3)
+let shift_combined = vector(3)
 let failures = 0
 
 * COMPOSITE DIODES AT THEIR CROSSING
@@ -62,7 +89,7 @@ let index = 0
 while index < 3
   let t = temps[index]
   option temp=$&t
-  dc iref 20n 300n 0.5n
+  dc iref 40n 240n 2n
   let diff = v(g1) - v(g3)
   let ic = -1
   let vfc = -1
@@ -70,15 +97,24 @@ while index < 3
   meas dc vfc find v(g1) when diff=0
   let ihigh = ic*1.2
   let ilow = ic/1.2
+  let dt = t - 25
+  let ikit = ic*(1 - 1.47e-3*2 + 2.7e-6*4)/(1 - 1.47e-3*dt + 2.7e-6*dt*dt)
+  let icombined = ic*(1 - 2.47e-3*2 + 2.7e-6*4)/(1 - 2.47e-3*dt + 2.7e-6*dt*dt)
   let vfhigh = -1
   let vflow = -1
+  let vfkit = -1
+  let vfcombined = -1
   meas dc vfhigh find v(g1) at=$&ihigh
   meas dc vflow find v(g1) at=$&ilow
-  if ic < 0 | vfc < 0 | vfhigh < 0 | vflow < 0
+  meas dc vfkit find v(g1) at=$&ikit
+  meas dc vfcombined find v(g1) at=$&icombined
+  if ic < 0 | vfc < 0 | vfhigh < 0 | vflow < 0 | vfkit < 0 | vfcombined < 0
     echo "error: no crossing of the composite diodes at $&t C"
     let failures = failures + 1
   else
     let vf[index] = vfc
+    let shift_kit[index] = vfkit - vfc
+    let shift_combined[index] = vfcombined - vfc
     let ic_na = ic*1e9
     let vf_v = vfc
     let dvf_dlni_mv = 1000*(vfhigh - vflow)/(2*ln(1.2))
@@ -88,35 +124,19 @@ while index < 3
 end
 
 * STATIC THRESHOLDS
-* ngspice holds res_xhigh_po at its 27 C value, so every resistor is scaled through the corner's
-* var_mult, read back from the lone resistor at 27 C, by (1 + tc1 (T - 25) + tc2 (T - 25)^2)
-* over its value at 27 C: the per-device card's tc1 of -1.47e-3/K first, which R1 and R1' null,
-* then the combined card's -2.47e-3/K. tc2 is 2.7e-6/K^2 in both.
-option temp=27
-op
-let nominal = 2*188.2/(1.354 + 1.41) + 2000*(100 - 0.0592)/1.354
-let scale_27 = v(rp)/1u/nominal
-let tc1s = vector(2)
-let tc1s[0] = -1.47e-3
-let tc1s[1] = -2.47e-3
-let vth = vector(6)
-let vth_m16 = vector(6)
-let vth_p15 = vector(6)
-let vbo = vector(6)
-let vbo_m16 = vector(6)
-let vbo_p15 = vector(6)
-let pass = 0
+* ngspice holds res_xhigh_po at its 27 C value. Scaling every resistor by k is the same as
+* reading each composite diode at 1/k of its current, so every diode is raised by V_F(I_c/k) -
+* V_F(I_c) from the sweep above, with k = (1 + tc1 (T - 25) + tc2 (T - 25)^2) over its value at
+* 27 C: the per-device card's tc1 of -1.47e-3/K first, which R1 and R1' null, then the combined
+* card's -2.47e-3/K, and tc2 = 2.7e-6/K^2 in both.
 while pass < 6
   let card = floor(pass/3)
   let t = temps[pass - 3*card]
-  let tc1 = tc1s[card]
-  let dt = t - 25
-  let kit_factor = (1 + tc1*dt + 2.7e-6*dt*dt)/(1 + tc1*2 + 2.7e-6*4)
-  let var_mult = scale_27*kit_factor - 1
-  alterparam sky130_fd_pr__res_xhigh_po__var_mult = $&var_mult
+  let shift = shift_kit[pass - 3*card]*(1 - card) + shift_combined[pass - 3*card]*card
+  alterparam vf_shift = $&shift
   reset
   option temp=$&t
-  dc vsupply 2.4 3.9 1m
+  dc vsupply 2.5 3.8 2m
   let vrise = -1
   let vrisem16 = -1
   let vrisep15 = -1
@@ -130,7 +150,7 @@ while pass < 6
   meas dc vbofallm16 when v(dbfallm16)=2.0
   meas dc vbofallp15 when v(dbfallp15)=2.0
   if vrise < 0 | vrisem16 < 0 | vrisep15 < 0 | vbofall < 0 | vbofallm16 < 0 | vbofallp15 < 0
-    echo "error: a sense does not cross 2.0 V from 2.4 to 3.9 V at $&t C"
+    echo "error: a sense does not cross 2.0 V from 2.5 to 3.8 V at $&t C"
     let failures = failures + 1
   end
   let vth[pass] = vrise

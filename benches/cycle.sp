@@ -31,7 +31,7 @@ vground vss 0 0
 
 .control
 let corner_supply = vdd
-save v(vdd) v(vok)
+save v(vdd) v(vok) v(bod)
 tran 5u $&time_stop 0 20u uic
 
 * EXPECTED STATE AT THE TOP
@@ -169,5 +169,74 @@ let output_edges = edges
 print output_edges
 let state_errors = errors + abs(edges - 4*released)
 print state_errors
+
+* FLAG
+* Without mismatch the flag's release lies under 3.5 V and its assertion over 3.2 V at every
+* corner, so bod is released at a top of 3.6 V or more and asserted at one of 3.15 V or less.
+if corner_supply ge 3.6
+  let flag_released = 1
+else
+  if corner_supply le 3.15
+    let flag_released = 0
+  else
+    echo "ERROR: flag_state_errors, the expected state of bod at a $&corner_supply V supply is not known"
+    quit 1
+  end
+end
+
+* Asserted below 3.15 V on every rise and fall, between vok's release and the flag's own
+let flag_errors = 0
+foreach edge rise fall
+  foreach count 1 2
+    foreach level 1.2 2.0 2.6 3.15
+      if $level lt corner_supply - 0.001
+        let time_check = -1
+        meas tran time_check when v(vdd)=$level $edge=$count
+        if time_check lt 0
+          echo "ERROR: flag_state_errors, vdd did not pass $level V on $edge $count"
+          quit 1
+        end
+        meas tran bod_check find v(bod) at=time_check
+        if bod_check < 0.8*$level
+          echo "bod is not asserted at $level V on $edge $count"
+          let flag_errors = flag_errors + 1
+        end
+      end
+    end
+  end
+end
+
+foreach moment $&time_top1 $&time_top2
+  meas tran bod_top find v(bod) at=$moment
+  meas tran vdd_top find v(vdd) at=$moment
+  if flag_released
+    if bod_top > 0.2
+      echo "bod is not released at the top at $moment s"
+      let flag_errors = flag_errors + 1
+    end
+  else
+    if bod_top < 0.8*vdd_top
+      echo "bod is not asserted at the top at $moment s"
+      let flag_errors = flag_errors + 1
+    end
+  end
+end
+
+* Released while vok is low, at any saved point above 1.2 V
+let low_output = (v(vok) lt 0.5*v(vdd))*(v(vdd) gt 1.2)
+let released_flag = v(bod) lt 0.5*v(vdd)
+let overlaps = floor(mean(low_output*released_flag)*length(time) + 0.5)
+if overlaps > 0
+  echo "bod is released while vok is low at $&overlaps saved points"
+  let flag_errors = flag_errors + 1
+end
+
+* Edges of bod above 1.2 V, four expected when the tops release it and none otherwise
+let above = v(bod) - 0.5*v(vdd)
+let crossings = (above[1,points-1]*above[0,points-2] lt 0)*(supply_level[1,points-1] gt 1.2)
+let flag_edges = floor(mean(crossings)*length(crossings) + 0.5)
+print flag_edges
+let flag_state_errors = flag_errors + abs(flag_edges - 4*flag_released)
+print flag_state_errors
 .endc
 .end

@@ -14,17 +14,17 @@ UNITS = {
     "four": 133.48,
     "two": 66.74,
     "step": 33.37,  # one trim step, 49.3 kOhm
-    "top": 135.03,  # 199.5 kOhm
-    "tap2": 92.26,  # 136.3 kOhm
-    "branch": 181.17,  # 267.7 kOhm
-    "twin_hysteresis": 223.96,  # twins of the top segments in R1, 1.2007 of their segment
-    "twin_four": 160.27,
-    "twin_two": 80.14,
-    "twin_step": 40.07,
-    "flag_branch": 68.11,  # 100.7 kOhm
-    "flag_twin_four": 212.92,  # twins of the top segments in R1', 1.5951 of their segment
-    "flag_twin_two": 106.47,
-    "flag_twin_step": 53.25,
+    "top": 132.64,  # 196.0 kOhm
+    "tap2": 73.59,  # 108.7 kOhm
+    "branch": 171.14,  # 252.8 kOhm
+    "twin_hysteresis": 225.62,  # twins of the top segments in R1, 1.2051 of their segment
+    "twin_four": 160.86,
+    "twin_two": 80.44,
+    "twin_step": 40.22,
+    "flag_branch": 85.34,  # 126.1 kOhm
+    "flag_twin_four": 212.57,  # twins of the top segments in R1', 1.5923 of their segment
+    "flag_twin_two": 106.29,
+    "flag_twin_step": 53.16,
 }
 
 # SEGMENTS

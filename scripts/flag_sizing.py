@@ -30,26 +30,26 @@ HELD = 2.0  # V on d and d2
 
 # SIZES, Ohm; factors are of the top segment each twin follows
 SIZES = {
-    "r_h": 272949.0,       # main hysteresis segment
-    "r_t": 719352.0,       # fixed part of the top
-    "r_a": 665306.0,  # tap to tap2
-    "r_b2": 5813000.0,     # tap2 to vss
-    "r_1": 6953200.0,      # R1 without twins
-    "f": 1.20264,            # R1 twins
-    "r_1b": 6510680.0,     # R1' without twins or flag segment
-    "g": 1.59529,              # R1' twins
-    "r_fh": 643445.0,      # flag hysteresis segment in R1'
+    "r_h": 273672.0,       # main hysteresis segment
+    "r_t": 742422.0,       # fixed part of the top
+    "r_a": 661901.0,  # tap to tap2
+    "r_b2": 5808127.3,     # tap2 to vss
+    "r_1": 6909400.0,      # R1 without twins
+    "f": 1.20514,            # R1 twins
+    "r_1b": 6487390.0,     # R1' without twins or flag segment
+    "g": 1.59234,              # R1' twins
+    "r_fh": 505667.0,      # flag hysteresis segment in R1'
     "r_2": 553155.1,       # R2 and R2'
 }
 
 # TARGETS, at tt and 27 C unless named
 TARGETS = {
     "vth_rise": 3.000,      # V, balance of the main sense, code 00000; the buffer trips about 8 mV lower
-    "hysteresis": 0.0853,   # V, balance; the buffer's regeneration adds about 15 mV
+    "hysteresis": 0.0853,   # V, balance; the buffer's regeneration adds about 16 mV
     "vth_slope": 0.0,      # mV/K, code 00000, 0 to 85 C
     "vth_slope_span": 0.0,  # mV/K, slope at 01111 minus that at 10000
-    "vbo_fall": 3.320,      # V, balance; the buffer trips about 20 mV lower
-    "vbo_hysteresis": 0.080,  # V, balance; the buffer adds about 15 mV
+    "vbo_fall": 3.304,      # V, balance; the buffer trips about 4 mV lower
+    "vbo_hysteresis": 0.075,  # V, balance; the buffer adds about 22 mV
     "vbo_slope": 0.0,      # mV/K
     "vbo_tracking": 0.0,   # mV, V_BO at 01111 less 3.30/3.00 of V_th there, and the same at 10000, difference
 }
