@@ -193,8 +193,10 @@ xdlong_3 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_4 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdeight_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
 xdeight_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xdtwin_four_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
-xdtwin_four_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.27
+xdbranch_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=181.17
+xdbranch_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=181.17
+xdflag_twin_step_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.25
+xdflag_twin_step_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.25
 xqd_1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40

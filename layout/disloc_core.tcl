@@ -5,39 +5,46 @@ set step 6.44                   ;# pnp pitch, the kit's own
 
 # ROWS
 # name, first column, top end, channels above and below, strips left to right
-# The units of a segment are numbered left to right through the rows in this order.
+# The units of a segment are numbered left to right through the rows in this order. The long row
+# is mirrored about rh, except at 10, 22 and 32 strips from it, where one side holds rb and the
+# other r1b. That puts the centroids of rb and r1b on rh too, although both have odd counts.
 set rows {
     long 0 0 top middle {
         dlong dlong
-        rl r1 rl r1 rb r1 r1 rl r1 rb r1 rl r1 r1 rb r1 rl r1 rb r1 r1 rl r1 rl r1 r1 rt r2
-        r1
-        r2 rt r1 r1 rb r1 rl r1 r1 rb r1 rl r1 rb r1 r1 rl r1 rb r1 rl r1 r1 rb r1 rl r1 rl
+        r1b rb r1 r1b rb r1 rb rb r1 r1b rb r1 r1b rb r1 r1b r1b r1 r1b rb
+        r1 r1b rb r1 r1b rb r1 r1b r1b r1 r1b rb r1 ra rt r1
+        r2b r2 rh r2 r2b
+        r1 rt ra r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb
+        r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b
         dlong dlong
     }
-    short 71 0 top bottom {
-        dhysteresis rh th s2 t2 s1 t1 s0 t0 rt rb dhysteresis
+    eight 82 0 top bottom {
+        deight th u4 t4 s4 t4 u4 u4 t4 s4 t4 u4 u3 t3 s3 t3 u3 t2 s2 u2 deight
     }
-    eight 62 0 top bottom {
-        deight s4 t4 s4 t4 s3 t3 deight
+    short 104 0 top bottom {
+        dbranch t1 s1 u1 rt fh r1 fh ra r1b dbranch
+    }
+    steps 26 $steps_top under bottom {
+        dflag_twin_step t0 s0 u0 dflag_twin_step
     }
 }
-set direction {top 1 middle -1 bottom -1}   ;# tracks stack up (1) or down (-1)
+set direction {top 1 middle -1 under 1 bottom -1}   ;# tracks stack up (1) or down (-1)
+set clearance 11.0              ;# long row to steps row, room for the middle and under channels
 
 # PNP ARRAY
 # emitter of each unit, top row first, with vss on the dummies
+# A half turn about the centre maps Q3 and Q3' each onto itself, and Q1 and Q2 onto Q1' and Q2'.
 set array {
-    vss vss vss vss vss vss
-    vss e3  e3  e3  e3  vss
-    vss vss e1  e2  vss vss
-    vss e3  e3  e3  e3  vss
-    vss vss vss vss vss vss
+    vss vss vss vss vss vss vss
+    vss e3  e3b e3  e3b e3  vss
+    vss e3b e3  e1  e2  e3b vss
+    vss e3b e2b e1b e3  e3b vss
+    vss e3  e3b e3  e3b e3  vss
+    vss vss vss vss vss vss vss
 }
-set columns 6
+set columns 7
 set array_rows [expr {[llength $array] / $columns}]
 set array_x 0                   ;# lower left corner
-set array_y -270
-# net, array row from the bottom, gap that holds its bar
-set bars {e3 1 below e1 2 below e2 2 above e3 3 above}
 
 proc area {x1 y1 {x2 {}} {y2 {}}} {
     if {$x2 eq ""} {lassign [list $x1 $y1] x2 y2}
@@ -78,6 +85,10 @@ foreach line [split [read $file] \n] {
 }
 close $file
 
+# The steps row and the pnp array sit under the long row, below its channel.
+set steps_top [expr {-[lindex [dict get $units dlong 1] 3] - 2 * $end - $clearance}]
+set array_y [expr {$steps_top - 1.0 - $array_rows * $step}]
+
 cellname create disloc_core
 load disloc_core
 units internal
@@ -87,7 +98,7 @@ snap internal
 # Odd units have their upper node at the top end, so a segment zigzags along its row.
 set cells {}
 set pins {}
-foreach {row column top above below strips} $rows {
+foreach {row column top above below strips} [subst -nocommands $rows] {
     foreach segment $strips {
         dict incr count $segment
         set index [dict get $count $segment]
@@ -123,17 +134,23 @@ foreach net $array {
     incr index
 }
 
-# A bar runs in the gap beside its array row, with a stub to each of its emitters there.
+# Every emitter net of an array row gets a metal2 bar of its own across the emitter plates, with a
+# via1 on each of its emitters.
 set wires {}
-foreach {net row gap} $bars {
-    set y [expr {$array_y + ($gap eq "below" ? $row - 1 : $row) * $step + 6.57}]
-    set edge [expr {$array_y + $row * $step + ($gap eq "below" ? 2.0 : 4.7)}]
+for {set row 0} {$row < $array_rows} {incr row} {
+    set bars {}
+    set ends {}
     for {set column 0} {$column < $columns} {incr column} {
-        if {[lindex $array [expr {($array_rows - 1 - $row) * $columns + $column}]] ne $net} continue
+        set net [lindex $array [expr {($array_rows - 1 - $row) * $columns + $column}]]
+        if {$net eq "vss"} continue
+        if {![dict exists $bars $net]} {
+            dict set bars $net [expr {$array_y + $row * $step + 2.1 + [dict size $bars] * 0.8}]
+        }
         set x [expr {$array_x + $column * $step + 3.35}]
-        rect metal1 [expr {$x - 0.2}] [expr {min($y, $edge) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $edge) + 0.2}]
+        square via1 $x [dict get $bars $net]
+        dict set ends $net $x
     }
-    lappend wires [list $net $y $x]
+    dict for {net y} $bars {lappend wires [list $net $y [dict get $ends $net]]}
 }
 rect mcon [expr {$array_x + 0.2}] [expr {$array_y + 0.2}] [expr {$array_x + 0.55}] [expr {$array_y + 0.55}]
 lappend wires [list vss [expr {$array_y + 0.375}] [expr {$array_x + 0.35}]]
@@ -199,13 +216,17 @@ dict for {channel sign} $direction {
     dict set floor $channel [expr {$base + $sign * (1.0 + $depth * $track)}]
 }
 
-# The pnp bars drop to their trunks beside them on metal2, to keep via1 off via2.
+# The bars run on to their trunks, and the collector ring's wire drops to metal2 beside its trunk
+# to keep via1 off via2.
 foreach wire $wires {
     lassign $wire net y high
     set x [dict get $trunk_x $net]
-    rect metal1 [expr {$x + 0.4}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.8}] [expr {$y + 0.2}]
-    square via1 [expr {$x + 0.6}] $y
+    if {$net eq "vss"} {
+        rect metal1 [expr {$x + 0.4}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+        square via1 [expr {$x + 0.6}] $y
+        set high [expr {$x + 0.6}]
+    }
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
     square via2 $x $y
     dict lappend reach $net $y
 }

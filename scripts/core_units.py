@@ -59,7 +59,7 @@ SEGMENTS = (
 )
 
 # DUMMIES, as drawn at the ends of each row of units
-RESISTOR_DUMMIES = {"long": 4, "eight": 2, "twin_four": 2}
+RESISTOR_DUMMIES = {"long": 4, "eight": 2, "branch": 2, "flag_twin_step": 2}
 PNP_DUMMIES = 22
 
 PORTS = "vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6"
