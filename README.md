@@ -146,21 +146,23 @@ The macro has no clocked logic, so there is no RTL, logic testbench or OpenROAD 
 
 ![drawn core](doc/layout.png)
 
-`disloc_core` is drawn by one Magic script from the PDK's device generators (`make layout`, then `make layout-png` for the picture). The cell is 180 by 308 um. Every resistor is res_xhigh_po at w = 1.41 um in these units:
+`disloc_core` is drawn by one Magic script from the PDK's device generators (`make layout`, then `make layout-png` for the picture). The cell is 249 by 313 um. Every resistor is res_xhigh_po at w = 1.41 um in these units:
 
 | unit | length (um) | count | used in |
 | --- | --- | --- | --- |
-| long | 187.21 | 57 and 4 dummies | R1 (31), R_bot (9 above `lo`, 13 below), R_t (2), R2 (2) |
+| long | 187.21 | 77 and 4 dummies | R1 (24), R1' (23), R_b2 (21), R_t (2), R_a (2), R2 (2), R2' (2), the hysteresis segment |
 | eight | 266.98 | 3 and 2 dummies | the 16-step (2) and 8-step segments |
-| hysteresis, four, two, step | 166.85, 133.48, 66.74, 33.37 | 1 or 2 each, 2 hysteresis dummies | the hysteresis segment, 4, 2 and 1 steps, the remainders of R_bot and R_t |
-| twins | 0.637 of their segment | 7 | one for each top segment |
+| four, two, step | 133.48, 66.74, 33.37 | 1 each | 4, 2 and 1 steps |
+| top, tap2, branch, flag_branch | 135.03, 92.26, 181.17, 68.11 | 1, 1, 3 and 2 dummies, 1 | the remainders of R_t, R_a, R1 and R1', and the flag's hysteresis segment (2 branch units) |
+| twins in R1 | 223.96, 160.27, 80.14, 40.07 | 1, 7, 1, 1 | th, t4 to t2, t1, t0 |
+| twins in R1' | 212.92, 106.47, 53.25 | 7, 1, 1 and 2 dummies | u4 to u2, u1, u0 |
 
-- The long units sit in one row of strips, interdigitated so that R1, R2, the long units of R_t and those of R_bot all have their centroid on the centre strip, with two dummies at each end.
-- The trim and hysteresis segments and their twins are single strips in two shorter rows, each ending on dummies. Only the long units of the top share the bottom's centroid. A sheet-resistance gradient of 1 %/mm moves the rising threshold by at most 0.56 mV through this (doc/design_review.rst, L2).
-- The ten pnp units form a 6 by 5 array with Q1 and Q2 side by side in the centre row, Q3's eight units in the rows above and below, and dummies around. One p+ ring ties the substrate to vss.
+- The long units sit in one row of strips, mirrored about the hysteresis unit in the centre strip, with R2 and R2' on either side of it. R1 and R1', the long units of the top (the hysteresis unit and R_t) and those of the bottom (R_a and R_b2) all have their centroid on the centre strip. R_b2 and R1' have odd counts, so they trade places in three pairs of strips. Two dummies sit at each end.
+- The other units are single strips in three rows, each ending on dummies. The first holds the 16-, 8- and 4-step segments with their twins on either side and th, the second the 2-step segment with its twins, the remainders and the flag's hysteresis segment, and the third, under the long row beside the pnp array, the one-step segment with its twins.
+- The 20 pnp units form a 7 by 6 array inside a full ring of 22 dummies. Q1, Q2, Q1' and Q2' sit at the centre, with Q3 and Q3' (eight units each) around them. A half turn about the centre maps Q3 and Q3' each onto itself. Every emitter net of an array row has its own metal2 bar to its trunk. One p+ ring ties the substrate to vss.
 - Every port is a metal2 pad on the bottom edge.
 
-`signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog) checks the layout with zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match against the unit schematic, and its own row on the core alone: the rising threshold moved by the core's divider ratio, branch ratio and PTAT pair against their design values, at most 28 mV over 20 mismatch samples at each corner. A layout fault (one Q3 unit tied off as a dummy) must fail that row.
+`signoff run signoff/disloc_core.toml` (configuration disloc_core, kind analog) checks the layout with zero DRC errors in the PDK's KLayout deck and Magic's rules, an LVS match against the unit schematic, and its own row on the core alone. The row takes, for each sense, the threshold moved by the core's divider ratio, branch ratio and PTAT pair against their design values, and the larger of the two must stay within 28 mV over 20 mismatch samples at each corner. A layout fault (one Q3 unit tied off as a dummy) must fail that row.
 
 The simulated netlists hold each series chain of units as one instance of the same resistance (`make netlists`, scripts/merge_units.py), for the schematic and for Magic's extraction alike. With every unit simulated, ngspice left the links between units at kilovolts in about one start-up in twenty, a false state of the PDK's resistor model (doc/failures.md).
 
