@@ -193,8 +193,10 @@ xdlong_3 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_4 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdeight_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
 xdeight_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xdtwin_four_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
-xdtwin_four_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
+xdbranch_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
+xdbranch_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
+xdflag_twin_step_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.16
+xdflag_twin_step_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.16
 xqd_1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
