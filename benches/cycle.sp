@@ -32,7 +32,10 @@ vground vss 0 0
 .control
 let corner_supply = vdd
 save v(vdd) v(vok) v(bod)
-tran 5u $&time_stop 0 20u uic
+
+* A step of 20 us has landed on a release at ff_hot and read a second pair of edges there, which
+* steps of 10 us and 5 us do not show.
+tran 5u $&time_stop 0 10u uic
 
 * EXPECTED STATE AT THE TOP
 * A corner supply above 3.25 V lies above every untrimmed rising threshold and one below

@@ -12,11 +12,11 @@ vground vss 0 0
 .include $ROOT/benches/code00000.sp
 
 .control
-save v(vdd) v(vok)
+save v(vdd) v(vok) v(bod)
 tran 0.2u 3m 0 1u uic
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(vok)
+wrdata waves.txt v(vdd) v(vok) v(bod)
 
 let above = v(vok) - 0.5*v(vdd)
 let release_v = -1

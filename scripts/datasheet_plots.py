@@ -102,6 +102,7 @@ def waves(runs):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(time_ms, table["v(vdd)"], label="vdd")
     axes.plot(time_ms, table["v(vok)"], label="vok")
+    axes.plot(time_ms, table["v(bod)"], label="bod", linestyle="--")
     finish(figure, axes, "time (ms)", "V", "waves.png")
 
 
