@@ -1,16 +1,3 @@
-"""Sizes the divider, both supply branches and their twins with both senses in place.
-
-Each resistor is an ideal one with the per-device card's tc1 = -1.47e-3/K and tc2 = 2.7e-6/K^2
-about 25 C applied per temperature, because ngspice holds res_xhigh_po at its 27 C value. The
-followers and pnp units are the kit's, in the project's disloc_sense and at the core's sizes.
-d and d2 are held at 2.0 V, near the buffer's trip level, and a threshold is the supply at which
-the current into the held node changes sign.
-
-    python3 scripts/flag_sizing.py [--solve] [--corner tt]
-
-prints the thresholds, slopes and ratios at the sizes below, and with --solve the sizes that meet
-the design targets (Newton steps on finite differences).
-"""
 import argparse
 import concurrent.futures
 import math
@@ -30,16 +17,16 @@ HELD = 2.0  # V on d and d2
 
 # SIZES, Ohm; factors are of the top segment each twin follows
 SIZES = {
-    "r_h": 273672.0,       # main hysteresis segment
-    "r_t": 742422.0,       # fixed part of the top
+    "r_h": 273672.0,  # main hysteresis segment
+    "r_t": 742422.0,  # fixed part of the top
     "r_a": 661901.0,  # tap to tap2
-    "r_b2": 5808127.3,     # tap2 to vss
-    "r_1": 6909400.0,      # R1 without twins
-    "f": 1.20514,            # R1 twins
-    "r_1b": 6487390.0,     # R1' without twins or flag segment
-    "g": 1.59234,              # R1' twins
-    "r_fh": 505667.0,      # flag hysteresis segment in R1'
-    "r_2": 553155.1,       # R2 and R2'
+    "r_b2": 5808127.3,  # tap2 to vss, 21 long units
+    "r_1": 6909400.0,  # R1 without twins
+    "f": 1.20514,  # R1 twins
+    "r_1b": 6487390.0,  # R1' without twins or flag segment
+    "g": 1.59234,  # R1' twins
+    "r_fh": 505667.0,  # flag hysteresis segment in R1'
+    "r_2": 553155.1,  # R2 and R2'
 }
 
 # TARGETS, at tt and 27 C unless named
@@ -109,6 +96,9 @@ def copy_lines(name, sizes, code, main_released, flag_released, temp):
     return lines
 
 
+# Every resistor is ideal, with the per-device card's tc1 and tc2 about 25 C applied per
+# temperature, because ngspice holds res_xhigh_po at its 27 C value. d and d2 are held near the
+# buffer's trip, and a threshold is the supply at which the current into the held node turns.
 def deck(sizes, corner, temp):
     lines = [f"* flag sizing at {corner} {temp:g} C",
              f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/ngspice/sky130.lib.spice" {corner}',
@@ -177,6 +167,24 @@ def report(sizes, results):
         print(f"figure {key} = {value:.5f}")
 
 
+def linear_solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    size = len(rows)
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise SystemExit("the targets do not depend on the unknowns independently")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][k] * result[k] for k in range(row + 1, size))) / rows[row][row]
+    return result
+
+
 def solve(sizes, corner, rounds=4):
     sizes = dict(sizes)
     scale = {"r_t": 20e3, "r_h": 20e3, "r_1": 200e3, "f": 0.05, "r_a": 50e3, "r_fh": 50e3, "r_1b": 200e3, "g": 0.05}
@@ -198,16 +206,15 @@ def solve(sizes, corner, rounds=4):
             outs = list(pool.map(moved, UNKNOWNS))
         for unknown, out in zip(UNKNOWNS, outs):
             columns.append([(out[n] - base[n]) / scale[unknown] for n in names])
-        import numpy
-        jacobian = numpy.array(columns).T
-        delta = numpy.linalg.solve(jacobian, -numpy.array(error))
-        for unknown, change in zip(UNKNOWNS, delta):
+        jacobian = [[column[row] for column in columns] for row in range(len(names))]
+        for unknown, change in zip(UNKNOWNS, linear_solve(jacobian, [-e for e in error])):
             sizes[unknown] += change
     return sizes
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Thresholds, slopes and tracking of both senses at the sizes below; "
+                                     "with --solve, the sizes that meet the targets (Newton steps on finite differences).")
     parser.add_argument("--solve", action="store_true")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()

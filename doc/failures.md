@@ -206,3 +206,15 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen in the `powerup` bench on the second form: on the 100 ms ramp `vok` follows vdd up to 0.65 V at tt and 0.87 V at ss_cold before the hold engages, which the bench counts as a second release edge. It is under 8 nV from 1.2 V up to the threshold at every corner.
 - Cause: below the PMOS threshold the buffer's chain reads a release by default, and on a slow ramp the capacitor on `share` no longer holds it at vss, so the hold engages only once its own PMOS conducts.
 - Status: inside the specification, which asks for lockout from 1.2 V and aims at 1.0 V. No row counts the edge.
+
+## Core bench: the PDK's sheet resistance cannot be altered
+
+- Seen while the `core` bench was rewritten for both senses: `alterparam sw_sky130_fd_pr__res_xhigh_po_rs` ends in "parameter not found", and a redefinition of it later in the deck is not taken either. The parameter is a `.param` with a `GAUSS()` term, which ngspice's parameter handling does not expose to `alterparam`.
+- Fix: scaling every resistor by k equals reading each composite diode at 1/k of its current, because the bracket and both load terms are ratios of resistors times currents. The bench therefore raises all six composite diodes of both senses by V_F(I_c/k) - V_F(I_c), read from its own sweep of the composite diode, through one parameter that `alterparam` does reach. This is exact for the diodes and leaves out the PMOS mirror's dependence on its current, which is a ratio to first order.
+
+## Cycle bench: a 20 us step landed on a release at ff_hot
+
+- Seen in the `cycle` bench at ff_hot once the flag was in (core extracted): six edges of `vok` and of `bod` where four are expected, so function and flag_cycle read 2. On the rise after the dip to 1.0 V, one 20 us step ended with `vok` high at 2.991 V, it fell again 0.65 us later, and the release came 8 us later at 2.993 V. `bod` showed the same at its release.
+- Cause: the step control let the 20 us largest step carry the slow rise of `d` into the Schmitt trigger's switching point, and the solution at the end of that step was a released state that the next steps undid. The same deck with the largest step at 10 us or 5 us gives four clean edges of each output.
+- Fix: the cycle bench takes 10 us as its largest step.
+
