@@ -12,7 +12,7 @@ xnl lockn lock vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 xpl lockn lock vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TOP SWITCHES
-* 20/0.5 stays under 2 % of a 48.8k step at 2.9 V, with the sources within 1 V of vdd.
+* 20/0.5 stays under 2 % of a 49.3k step at 2.9 V, with the sources within 1 V of vdd.
 xswh vdd lock n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; shorts the hysteresis segment once released
 xsw4 n1 t4n n2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; on when trim4 = 1
 xsw3 n2 t3p n3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; on when trim3 = 0
@@ -21,7 +21,7 @@ xsw1 n4 t1p n5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 xsw0 n5 t0p n6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TWIN SWITCHES
-* The twins are 60/0.5 to stay under 2 % of the 29.9k twin step, because their sources sit
+* The twins are 60/0.5 to stay under 2 % of the 59.5k twin step, because their sources sit
 * at the tap near 2.3 V with body effect from the vdd well.
 xtwh tap lockn m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on in lockout
 xtw4 m1 t4p m2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on when trim4 = 0
@@ -31,8 +31,8 @@ xtw1 m4 t1n m5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=12
 xtw0 m5 t0n m6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * FLAG BRANCH SWITCHES
-* The second supply branch sits at tap2, near 2.2 V at the flag's level, so these see about the
-* gate drive of the twin switches above.
+* The flag's branch sits at tap2, near 2.2 V at V_BO, so these see about the gate drive of the
+* twin switches above against a 78.6k twin step.
 xswf tap2 bod k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; shorts the flag's hysteresis segment once released
 xuw4 k1 t4p k2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on when trim4 = 0
 xuw3 k2 t3n k3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; on when trim3 = 1
