@@ -6,36 +6,17 @@ import sys
 from pathlib import Path
 
 from disloc_trim import procedure
-from disloc_trim.codes import CODES, bits, pattern, pick_code
+from disloc_trim.codes import CODES, pattern, pick_code
 from disloc_trim.errors import TrimError
 from disloc_trim.ladder import read_ladder
 
-from .bench import THRESHOLD, TOP, fit, model_top, run, threshold_deck
+from .bench import CORE_SCHEMATIC, FLAG, THRESHOLD, TOP, code_ratios, fit, model_top, run, triangle_deck
 from .fit import FitError
 
 TEMPERATURES = tuple(float(temp) for temp in range(0, 90, 5))  # C
 TRIM_TEMP = procedure.TRIM_TEMP
-CODE_FILE = "$ROOT/benches/code00000.sp"
-CONTROL = ".control"
 USAGE = ("usage: python3 -m disloc_model sweep temperature|codes (under signoff, with SIGNOFF_HEADER, "
          "SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set; DISLOC_SWEEP_JOBS ngspice processes at once, 2 by default)")
-
-
-def code_pins(code):
-    """Trim pins tied through 1 kOhm as the code asks, with the bench's 1 pF on vok."""
-    lines = [f"* CODE {pattern(code)} AND LOAD"]
-    lines += [f"rtrim{bit} trim{bit} {'vdd' if level else 'vss'} 1k" for bit, level in zip((4, 3, 2, 1, 0), bits(code))]
-    return "\n".join(lines + ["cload vok vss 1p", ""])
-
-
-def triangle_deck(header, cells, top, code, temp):
-    """benches/threshold.sp at another code and temperature."""
-    deck = threshold_deck(header, cells, top)
-    code_line = f".include {CODE_FILE.replace('$ROOT', str(Path.cwd()))}"
-    if deck.count(code_line) != 1 or deck.count(CONTROL) != 1:
-        raise FitError(f"{THRESHOLD} no longer includes {CODE_FILE} once ahead of one control section")
-    deck = deck.replace(code_line, code_pins(code))
-    return deck.replace(CONTROL, f"{CONTROL}\noption temp={temp:g}")
 
 
 def points(jobs, tasks):
@@ -60,7 +41,7 @@ def write_table(path, header, rows):
 
 # SWEEPS
 
-def temperature(folder, header, cells, tops, jobs):
+def temperature(folder, header, cells, tops, parameters, jobs):
     """Rising and falling thresholds at code 00000 and at the code that trims the transistors at
     27 C, over 0 to 85 C, on the transistors and on the model."""
     names = ["vth_rise_v", "vth_fall_v"]
@@ -73,8 +54,7 @@ def temperature(folder, header, cells, tops, jobs):
     at_trim = untrimmed[("transistors", 0, TRIM_TEMP)]
     if isinstance(at_trim, str):
         raise FitError(f"no untrimmed threshold of the transistors at {TRIM_TEMP:g} C, so no code to trim to: {at_trim}")
-    ladder = read_ladder("circuits/disloc_core.spice")
-    code, _, _ = pick_code(at_trim["vth_rise_v"], ladder.ratios(procedure.PTAT_SHARE), procedure.TARGET)
+    code, _, _ = pick_code(at_trim["vth_rise_v"], code_ratios(parameters, TRIM_TEMP), procedure.TARGET)
     if code == 0:
         return code, untrimmed
     trimmed = points(jobs, [((label, code, temp), point(label, code, temp)) for label in tops for temp in (*TEMPERATURES, TRIM_TEMP)])
@@ -83,8 +63,8 @@ def temperature(folder, header, cells, tops, jobs):
 
 def codes(folder, header, cells, tops, jobs):
     """Rising threshold of every code at 27 C, on the transistors and on the model."""
-    ladder = read_ladder("circuits/disloc_core.spice")
-    ratios = ladder.ratios(procedure.PTAT_SHARE)
+    ladder = read_ladder(CORE_SCHEMATIC)
+    ratios = procedure.code_ratios(ladder)
 
     def sweep(label):
         setup = procedure.Setup(folder, header, cells, tops[label], ladder)
@@ -111,7 +91,7 @@ def main(argv):
         if jobs < 1:
             raise FitError(f"DISLOC_SWEEP_JOBS is {jobs}, it must be 1 or more")
         folder, header, cells = Path(values["DIR"]), values["HEADER"], values["NETLIST"]
-        for path in (header, cells, TOP, THRESHOLD):
+        for path in (header, cells, TOP, FLAG, THRESHOLD):
             if not Path(path).is_file():
                 raise FitError(f"{path} does not exist")
 
@@ -122,7 +102,7 @@ def main(argv):
         tops = {"transistors": Path(TOP).resolve(), "model": model_top(folder, card)}
 
         if argv[0] == "temperature":
-            code, found = temperature(folder, header, cells, tops, jobs)
+            code, found = temperature(folder, header, cells, tops, parameters, jobs)
             print(f"trim_code = {code:d}")
         else:
             found = codes(folder, header, cells, tops, jobs)
