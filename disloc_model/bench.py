@@ -22,7 +22,6 @@ CORE_PORTS = "tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4
 CORE = f"xcore vdd vss {CORE_PORTS} disloc_core"
 FOLLOWER = "sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6"  # MN1 and MN3 of disloc_sense
 TOP = "circuits/disloc.spice"
-FLAG = "circuits/disloc_flag.spice"
 CORE_SCHEMATIC = "circuits/disloc_core.spice"
 THRESHOLD = "benches/threshold.sp"
 FLAG_BENCH = "benches/flag.sp"
@@ -45,20 +44,12 @@ def run(folder, stem, body, names):
         raise FitError(f"{deck}: {error}") from None
 
 
-def cells_lines(cells):
-    """Includes of the cells, and of the flag's schematic where the cells' netlist lacks it."""
-    lines = [f".include \"{cells}\""]
-    if ".subckt disloc_flag " not in Path(cells).read_text().lower():
-        lines.append(f".include \"{Path(FLAG).resolve()}\"")
-    return lines
-
-
 def head(header, netlist, title):
     return "\n".join([title, f".include \"{header}\"", f".include \"{netlist}\"", ""])
 
 
 def macro_head(header, cells, top, title):
-    return "\n".join([title, f".include \"{header}\"", *cells_lines(cells), f".include \"{top}\"",
+    return "\n".join([title, f".include \"{header}\"", f".include \"{cells}\"", f".include \"{top}\"",
                       "xdut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod disloc", ""])
 
 
@@ -180,7 +171,7 @@ def bench_deck(path, header, cells, top):
     body = "\n".join(lines[1:]).replace("$ROOT/circuits/disloc.spice", str(top)).replace("$ROOT", str(Path.cwd()))
     if str(top) not in body:
         raise FitError(f"{path} no longer includes circuits/disloc.spice")
-    return "\n".join([lines[0], f".include \"{header}\"", *cells_lines(cells), body, ""])
+    return "\n".join([lines[0], f".include \"{header}\"", f".include \"{cells}\"", body, ""])
 
 
 def threshold_deck(header, cells, top):
@@ -384,7 +375,7 @@ def main(argv=None):
             raise FitError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set")
         folder, corner_temp = Path(values["DIR"]), float(values["TEMP"])
         header, netlist = values["HEADER"], values["NETLIST"]
-        for path in (header, netlist, TOP, FLAG, THRESHOLD, FLAG_BENCH):
+        for path in (header, netlist, TOP, THRESHOLD, FLAG_BENCH):
             if not Path(path).is_file():
                 raise FitError(f"{path} does not exist")
         transistors_top = Path(TOP).resolve()

@@ -10,7 +10,7 @@ from disloc_trim.codes import CODES, pattern, pick_code
 from disloc_trim.errors import TrimError
 from disloc_trim.ladder import read_ladder
 
-from .bench import CORE_SCHEMATIC, FLAG, THRESHOLD, TOP, code_ratios, fit, model_top, run, triangle_deck
+from .bench import CORE_SCHEMATIC, THRESHOLD, TOP, code_ratios, fit, model_top, run, triangle_deck
 from .fit import FitError
 
 TEMPERATURES = tuple(float(temp) for temp in range(0, 90, 5))  # C
@@ -91,7 +91,7 @@ def main(argv):
         if jobs < 1:
             raise FitError(f"DISLOC_SWEEP_JOBS is {jobs}, it must be 1 or more")
         folder, header, cells = Path(values["DIR"]), values["HEADER"], values["NETLIST"]
-        for path in (header, cells, TOP, FLAG, THRESHOLD):
+        for path in (header, cells, TOP, THRESHOLD):
             if not Path(path).is_file():
                 raise FitError(f"{path} does not exist")
 

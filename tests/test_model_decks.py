@@ -56,7 +56,6 @@ def test_staircase_stays_clear_of_the_thresholds():
 
 
 def test_step_deck_times_each_response_from_its_step(tmp_path):
-    (tmp_path / "c.spice").write_text("")
     deck = bench.step_deck(tmp_path / "h", tmp_path / "c.spice", tmp_path / "top.spice", THRESHOLDS)
     pwl = re.search(r"vsource source 0 pwl\(0 0 10u 0 (.*)\)", deck).group(1).split()
     times = [float(value) for value in pwl[::2]]
@@ -67,18 +66,9 @@ def test_step_deck_times_each_response_from_its_step(tmp_path):
 
 
 def test_flag_bench_runs_on_the_given_top(tmp_path):
-    (tmp_path / "c.spice").write_text("")
     deck = bench.bench_deck(bench.FLAG_BENCH, tmp_path / "h", tmp_path / "c.spice", tmp_path / "top.spice")
     assert f".include {tmp_path / 'top.spice'}" in deck and "$ROOT" not in deck
     assert "print vbo_rise_v vbo_fall_v" in deck
-
-
-def test_flag_schematic_is_included_only_where_the_cells_lack_it(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt disloc_core vdd vss\n.ends\n")
-    assert any("disloc_flag.spice" in line for line in bench.cells_lines(cells))
-    cells.write_text(".subckt disloc_flag vdd vss vok vokb bod\n.ends\n")
-    assert bench.cells_lines(cells) == [f'.include "{cells}"']
 
 
 def test_keeper_figures_need_the_keeper_to_let_go():

@@ -23,7 +23,6 @@ def test_code_pins_refuse_a_code_outside_the_range():
 
 
 def test_triangle_deck_sets_code_and_temperature(tmp_path):
-    (tmp_path / "cells.spice").write_text("")
     deck = sweep.triangle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "top.spice", 5, 85.0)
     assert "benches/code00000.sp" not in deck
     assert "rtrim0 trim0 vdd 1k" in deck and "rtrim2 trim2 vdd 1k" in deck and "rtrim1 trim1 vss 1k" in deck
@@ -34,7 +33,6 @@ def test_triangle_deck_refuses_a_threshold_deck_without_the_code_include(tmp_pat
     changed = tmp_path / "threshold.sp"
     changed.write_text(open(bench.THRESHOLD).read().replace(".include $ROOT/benches/code00000.sp", ""))
     monkeypatch.setattr(bench, "THRESHOLD", str(changed))
-    (tmp_path / "cells.spice").write_text("")
     with pytest.raises(FitError, match="code00000"):
         sweep.triangle_deck(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "top.spice", 0, 27.0)
 
