@@ -43,7 +43,7 @@ xuw0 k5 t0n k6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=12
 .ends disloc_switch
 
 .subckt disloc_switch_pin pin inverted buffered hold vdd vss
-xmk pin inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; keeper, under 0.5 uA against a driver
+xmk pin inverted vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; keeper, up to 7 uA while a driver pulls the pin through its trip
 
 * HOLD PULL-DOWN
 * The series gate sense comes from an inverter of its own, not from inverted, which carries the
