@@ -7,16 +7,16 @@ from . import procedure, spice
 from .codes import CODES, pattern, pick_code
 from .errors import TrimError
 from .ladder import read_devices, read_ladder
+from .spice import TOP_PORTS
 
-TOP_PORTS = ("vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "vok")
-LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer")
+LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer", "disloc_flag")
 
 
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="disloc-trim", description="Trim of the Disloc rising threshold to 3.000 V.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    bench = commands.add_parser("bench", help="the whole procedure under signoff, from its SIGNOFF_* variables")
+    bench = commands.add_parser("bench", help="the whole procedure under signoff, from its SIGNOFF_* variables, and on the end parts")
     measure = commands.add_parser("measure", help="the whole procedure on one mismatch sample, with a header of its own")
     table = commands.add_parser("codes", help="the ladder's ratio for every code, and the pick for a threshold")
     for command in (bench, measure, table):
@@ -32,6 +32,7 @@ def _arguments(argv):
     measure.add_argument("--options", default="reltol=1e-4 method=gear trtol=1", help="more .option settings, by default those of signoff/disloc.toml")
     measure.add_argument("--cells", nargs="+", help="netlists of the leaf cells (default circuits/CELL.spice)")
     measure.add_argument("--dir", help="work folder (default build/disloc_trim/seedN)")
+    measure.add_argument("--ends", action="store_true", help="also run the parts at both ends of the untrimmed window")
 
     table.add_argument("--vth", type=float, help="untrimmed rising threshold, V")
     return parser.parse_args(argv)
@@ -54,6 +55,15 @@ def _top(path):
     return path
 
 
+def _cells(path):
+    """SIGNOFF_NETLIST must define every leaf cell, else ngspice stops on the top's instances."""
+    defined = {line.split()[1].lower() for line in path.read_text(errors="replace").splitlines()
+               if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    if missing := [cell for cell in LEAF_CELLS if cell not in defined]:
+        raise TrimError(f"SIGNOFF_NETLIST {path} defines no {', '.join(missing)}; the trim bench's cell list must name every leaf cell")
+    return path
+
+
 def _signoff_setup(options):
     values = {}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -62,15 +72,16 @@ def _signoff_setup(options):
         values[name] = Path(os.environ[name]).resolve()
     if not values["SIGNOFF_DIR"].is_dir():
         raise TrimError(f"SIGNOFF_DIR {values['SIGNOFF_DIR']} is not a folder")
-    ladder = read_ladder(_file(options.core, "core netlist"))
+    core = _file(options.core, "core netlist")
     return procedure.Setup(values["SIGNOFF_DIR"], _file(values["SIGNOFF_HEADER"], "SIGNOFF_HEADER"),
-                           _file(values["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST"), _top(options.top), ladder)
+                           _cells(_file(values["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST")), _top(options.top), read_ladder(core), core)
 
 
 def _own_setup(options):
     if options.seed < 1:
         raise TrimError(f"seed {options.seed} is not 1 or more")
-    ladder = read_ladder(_file(options.core, "core netlist"))
+    core = _file(options.core, "core netlist")
+    ladder = read_ladder(core)
     top = _top(options.top)
     sources = [_file(path, "cell netlist") for path in options.cells or [f"circuits/{cell}.spice" for cell in LEAF_CELLS]]
     folder = Path(options.dir or f"build/disloc_trim/seed{options.seed}").resolve()
@@ -81,16 +92,16 @@ def _own_setup(options):
     header, cells = folder / "header.spice", folder / "cells.spice"
     header.write_text(spice.kit_header(options.process, options.res, options.cap, options.seed, vdd=options.vdd, options=options.options))
     cells.write_text("".join(path.read_text() + "\n" for path in sources))
-    return procedure.Setup(folder, header, cells, top, ladder)
+    return procedure.Setup(folder, header, cells, top, ladder, core)
 
 
 def _codes(options):
     ladder = read_ladder(_file(options.core, "core netlist"))
-    ratios = ladder.ratios(procedure.PTAT_SHARE)
-    print("code  pattern  N         R1+R_th_mohm  ratio" + ("     vth_v" if options.vth else ""))
+    ratios, falls = procedure.code_ratios(ladder), procedure.vbo_ratios(ladder)
+    print("code  pattern  N         R1+R_th_mohm  ratio     vbo_ratio" + ("  vth_v" if options.vth else ""))
     for code in CODES:
-        row = f"{code:+4d}  {pattern(code)}    {ladder.ratio_n(code):.6f}  {ladder.supply_branch(code) / 1e6:.6f}      {ratios[code]:.6f}"
-        print(row + (f"  {options.vth * ratios[code]:.4f}" if options.vth else ""))
+        row = f"{code:+4d}  {pattern(code)}    {ladder.ratio_n(code):.6f}  {ladder.supply_branch(code) / 1e6:.6f}      {ratios[code]:.6f}  {falls[code]:.6f}"
+        print(row + (f"   {options.vth * ratios[code]:.4f}" if options.vth else ""))
     if options.vth:
         code, predicted, reachable = pick_code(options.vth, ratios, procedure.TARGET)
         print(f"pick {pattern(code)} ({code:+d}), predicted {predicted:.4f} V" + ("" if reachable else ", 3.000 V out of reach"))
@@ -104,11 +115,16 @@ def main(argv=None):
             return 0
         setup = _signoff_setup(options) if options.command == "bench" else _own_setup(options)
         result = procedure.run(setup)
+        ends = procedure.end_parts(setup, result) if options.command == "bench" or options.ends else {}
     except TrimError as error:
         print(f"disloc-trim: {error}", file=sys.stderr)
         return 1
     print(f"disloc-trim: untrimmed {result.vth_untrimmed:.4f} V, code {pattern(result.code)} ({result.code:+d}) "
           f"predicted at {result.predicted:.4f} V", file=sys.stderr)
-    for name, value in result.figures():
+    rows = result.figures()
+    for part, one in ends.items():
+        print(f"disloc-trim: {part} part untrimmed {one.vth_untrimmed:.4f} V, code {pattern(one.code)} ({one.code:+d})", file=sys.stderr)
+        rows += one.end_figures(part)
+    for name, value in rows:
         print(f"{name} = {value}")
     return 0

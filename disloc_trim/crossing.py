@@ -3,11 +3,11 @@ from pathlib import Path
 
 from .errors import TrimError, WindowMissed
 
-COLUMNS = ("time", "v(vdd)", "v(vok)")
+COLUMNS = ("time", "v(vdd)", "v(vok)", "v(bod)")
 
 
 def read_waveform(path):
-    """Columns time, v(vdd) and v(vok) of an ngspice wrdata file (single scale, with names)."""
+    """Columns time, v(vdd), v(vok) and v(bod) of an ngspice wrdata file (single scale, with names)."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"ngspice wrote no waveform {path}")
@@ -31,24 +31,28 @@ def read_waveform(path):
     return tuple(map(list, zip(*rows)))
 
 
-def rising_crossing(time, vdd, vok, after=0.0):
-    """Supply at the first instant after the given time where vok rises through vdd/2.
+def crossing(time, vdd, output, after=0.0, rises=True, name="vok"):
+    """Supply at the first instant after the given time where the output passes vdd/2, upwards
+    when rises is set and downwards otherwise.
 
-    vok must be below vdd/2 at the first point at or after that time, else the rising edge
-    came earlier than the window and WindowMissed is raised, as it is when there is none.
+    The output must lie on the starting side at the first point at or after that time, else the
+    edge came before the window and WindowMissed is raised, as it is when there is none.
     """
-    if not len(time) == len(vdd) == len(vok):
-        raise TrimError("time, vdd and vok differ in length")
+    if not len(time) == len(vdd) == len(output):
+        raise TrimError(f"time, vdd and {name} differ in length")
     points = [index for index, instant in enumerate(time) if instant >= after]
     if len(points) < 2:
         raise TrimError(f"the waveform ends before {after:g} s")
 
-    margin = [output - supply / 2 for supply, output in zip(vdd, vok)]
+    sign = 1 if rises else -1
+    margin = [sign * (level - supply / 2) for supply, level in zip(vdd, output)]
     first = points[0]
     if margin[first] >= 0:
-        raise WindowMissed(f"vok was already high at the start of the window ({vdd[first]:.4f} V)", early=True)
+        state = "high" if rises else "low"
+        raise WindowMissed(f"{name} was already {state} at the start of the window ({vdd[first]:.4f} V)", early=True)
     for index in points[1:]:
         if margin[index - 1] < 0 <= margin[index]:
             fraction = margin[index - 1] / (margin[index - 1] - margin[index])
             return vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1])
-    raise WindowMissed(f"vok never rose through vdd/2 up to {vdd[-1]:.4f} V", early=False)
+    direction = "rose" if rises else "fell"
+    raise WindowMissed(f"{name} never {direction} through vdd/2 up to the window's end at {vdd[-1]:.4f} V", early=False)

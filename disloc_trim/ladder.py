@@ -2,7 +2,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from .codes import CODES, UNTRIMMED, bits
+from .codes import bits
 from .errors import TrimError
 
 CELL = "disloc_core"
@@ -10,7 +10,8 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 MIN_WIDTH = 0.69  # um, the narrowest width the model's plain equations cover
 
 # Series segments between ports, each with the state that puts it in its branch: None for always,
-# "lockout" or "released" for the hysteresis pair, or (trim bit, level) for the trim pairs.
+# "lockout" or "released" for the pair switched by vok, "flagged" for the one in while bod is
+# asserted, or (trim bit, level) for the trim pairs.
 TOP = (
     ("vdd", "n1", "lockout"),
     ("n1", "n2", (4, 0)),
@@ -21,8 +22,8 @@ TOP = (
     ("n6", "tap", None),
 )
 BOTTOM = (
-    ("tap", "lo", None),
-    ("lo", "vss", None),
+    ("tap", "tap2", None),  # R_a
+    ("tap2", "vss", None),  # R_b2
 )
 SUPPLY_BRANCH = (  # R1 and the twins, each switched the other way from its top segment
     ("tap", "m1", "released"),
@@ -33,7 +34,16 @@ SUPPLY_BRANCH = (  # R1 and the twins, each switched the other way from its top 
     ("m5", "m6", (0, 0)),
     ("m6", "g", None),
 )
-SEGMENTS = TOP + BOTTOM + SUPPLY_BRANCH
+FLAG_BRANCH = (  # R1' and its own twins
+    ("tap2", "k1", "flagged"),
+    ("k1", "k2", (4, 1)),
+    ("k2", "k3", (3, 0)),
+    ("k3", "k4", (2, 0)),
+    ("k4", "k5", (1, 0)),
+    ("k5", "k6", (0, 0)),
+    ("k6", "gb", None),
+)
+SEGMENTS = TOP + BOTTOM + SUPPLY_BRANCH + FLAG_BRANCH
 
 PLAIN_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -60,9 +70,11 @@ class Device:
     where: str
 
 
-def _switched_in(state, code, released):
+def _switched_in(state, code, released, flagged):
     if state is None:
         return True
+    if state == "flagged":
+        return flagged
     if state in ("lockout", "released"):
         return released == (state == "released")
     bit, level = state
@@ -71,19 +83,28 @@ def _switched_in(state, code, released):
 
 @dataclasses.dataclass(frozen=True)
 class Ladder:
-    """Series resistance of each segment of the divider and the supply branch, keyed by its pair of
-    port nodes. Lockout is the state in which the rising threshold is measured."""
+    """Series resistance of each segment of the divider and both supply branches, keyed by its pair
+    of port nodes. The rising threshold is measured in lockout with the flag asserted, V_BO with
+    vok high and the flag released."""
 
     segments: dict
 
-    def _sum(self, chain, code, released):
-        return sum(self.segments[upper, lower] for upper, lower, state in chain if _switched_in(state, code, released))
+    def _sum(self, chain, code, released=False, flagged=True):
+        return sum(self.segments[upper, lower] for upper, lower, state in chain if _switched_in(state, code, released, flagged))
 
     def top(self, code, released=False):
         return self._sum(TOP, code, released)
 
+    def upper_bottom(self):
+        """R_a, from tap to tap2."""
+        return self.segments["tap", "tap2"]
+
+    def lower_bottom(self):
+        """R_b2, from tap2 to vss."""
+        return self.segments["tap2", "vss"]
+
     def bottom(self):
-        return self._sum(BOTTOM, UNTRIMMED, False)
+        return self.upper_bottom() + self.lower_bottom()
 
     def ratio_n(self, code, released=False):
         return (self.top(code, released) + self.bottom()) / self.bottom()
@@ -92,21 +113,17 @@ class Ladder:
         top, bottom = self.top(code, released), self.bottom()
         return top * bottom / (top + bottom)
 
+    def r1(self, code, released=False):
+        """R1 with the twins that are in."""
+        return self._sum(SUPPLY_BRANCH, code, released)
+
+    def r1_flag(self, code, flagged=True):
+        """R1' with its twins, and fh while the flag is asserted."""
+        return self._sum(FLAG_BRANCH, code, flagged=flagged)
+
     def supply_branch(self, code, released=False):
-        """R1 + R_th: R1 with the twins that are in, and the divider's Thevenin resistance."""
-        return self._sum(SUPPLY_BRANCH, code, released) + self.thevenin(code, released)
-
-    def ratios(self, ptat_share):
-        """Rising threshold of every code over that of 00000.
-
-        The threshold is N (V_F + I_c (R1 + R_th)), and ptat_share is the part of the bracket that
-        scales with R1 + R_th at code 00000. V_F and I_c do not depend on the code.
-        """
-        if not 0 <= ptat_share < 1:
-            raise TrimError(f"PTAT share {ptat_share} lies outside 0 to 1")
-        n_untrimmed, branch_untrimmed = self.ratio_n(UNTRIMMED), self.supply_branch(UNTRIMMED)
-        return {code: self.ratio_n(code) / n_untrimmed * (1 - ptat_share + ptat_share * self.supply_branch(code) / branch_untrimmed)
-                for code in CODES}
+        """R1 + R_th: R1 with the twins that are in, and the divider's Thevenin resistance at tap."""
+        return self.r1(code, released) + self.thevenin(code, released)
 
 
 def _logical_lines(text):
@@ -217,11 +234,14 @@ def _chain(start, end, ports, edges, terminals):
 
 
 def read_ladder(path):
-    """The divider and supply-branch segments of disloc_core, each summed over its series devices."""
+    """The divider and both supply branches of disloc_core, each segment summed over its series devices."""
     ports, devices = read_devices(path)
     wanted = {node for segment in SEGMENTS for node in segment[:2]}
     if missing := sorted(wanted - set(ports)):
-        raise TrimError(f"{path}: {CELL} has no port {', '.join(missing)}")
+        hint = ""
+        if "lo" in ports and "tap2" in missing:
+            hint = "; it still has the port lo of the single-tap divider, where tap2 and the flag branch are expected"
+        raise TrimError(f"{path}: {CELL} has no port {', '.join(missing)}{hint}")
 
     edges, terminals = {}, {}
     for device in devices:
@@ -242,8 +262,8 @@ def read_ladder(path):
         if not reached:
             if junctions:
                 node, count = junctions[0]
-                raise TrimError(f"{path}: no simple series chain of {RESISTOR} from {upper} to {lower}; "
-                                f"the branch through node {node} meets {count} device terminals")
+                where = f"ends open at node {node}" if count == 1 else f"through node {node} meets {count} device terminals"
+                raise TrimError(f"{path}: no simple series chain of {RESISTOR} from {upper} to {lower}; the branch {where}")
             raise TrimError(f"{path}: the segment from {upper} to {lower} is missing from {CELL}")
         segments[upper, lower] = reached[0]
     return Ladder(segments)

@@ -9,17 +9,24 @@ from pathlib import Path
 from .codes import bits, pattern
 from .crossing import read_waveform
 from .errors import TrimError
+from .ladder import CELL, read_devices
 
 SOURCE_OHMS = 10
 DECOUPLING_FARADS = 100e-9
 TRIM_OHMS = 1000
 LOAD_FARADS = 1e-12
-RISE_SECONDS = 1e-3  # 0 V to the start of a window
+RISE_SECONDS = 1e-3  # 0 V to the start of a window, or to the top of a fall
 RISE_POINTS = 200  # breakpoints on the rise, so that ngspice steps at most 5 us through it
+HOLD_SECONDS = 1e-3  # at the top of a fall, where the flag releases
+FALL_SECONDS = 1e-3  # from the top down to the start of a window
 RAMP_RATE = 2.0  # V/s inside a window, slow enough for under 1 mV of lag
 MAX_STEP = 100e-6  # s, 0.2 mV of supply at the window's rate
+ABOVE_RELEASE = 0.30  # V, top of a fall over the start of its window, past the flag's release
 
 INIT_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+TOP_PORTS = ("vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "vok", "bod")
+SENSE_PORTS = ("vdd", "vss", "g", "e1", "e2", "r2t", "d", "share")
+SIGNALS = ("vdd", "vok", "bod")
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -30,21 +37,51 @@ TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 @dataclasses.dataclass(frozen=True)
 class Measurement:
-    """One supply ramp at one code and temperature. The window is where the supply rises slowly."""
+    """One supply ramp at one code and temperature. The window is where the supply moves slowly,
+    from start to stop. A rising window reads the edge of vok, or the release of bod when release
+    is set; a falling window reads the assertion of bod, after a visit above the flag's release."""
 
     name: str
     code: int
     temp: float
     start: float
     stop: float
+    release: bool = False
+
+    @property
+    def falling(self):
+        return self.stop < self.start
+
+    @property
+    def signal(self):
+        return "bod" if self.falling or self.release else "vok"
+
+    @property
+    def output_rises(self):
+        return not self.release
+
+    @property
+    def top(self):
+        return self.start + ABOVE_RELEASE
 
     @property
     def window_begins(self):
-        return RISE_SECONDS
+        return RISE_SECONDS + (HOLD_SECONDS + FALL_SECONDS if self.falling else 0.0)
 
     @property
     def end_time(self):
-        return RISE_SECONDS + (self.stop - self.start) / RAMP_RATE
+        return self.window_begins + abs(self.stop - self.start) / RAMP_RATE
+
+    def ramp(self):
+        """Breakpoints of the supply, time and volts in turn."""
+        # Long steps through the hold's release have landed a unit netlist of the core on false
+        # states of the kit's resistor model, so the rise is cut into short pieces.
+        first = self.top if self.falling else self.start
+        rise = [value for index in range(1, RISE_POINTS + 1) for value in (RISE_SECONDS * index / RISE_POINTS, first * index / RISE_POINTS)]
+        points = [0, 0, *rise]
+        if self.falling:
+            points += [RISE_SECONDS + HOLD_SECONDS, self.top, self.window_begins, self.start]
+        return points + [self.end_time, self.stop]
 
 
 def _number(value):
@@ -55,7 +92,7 @@ def netlist(header, cells, top):
     """Everything but the control section. It must not change between runs of one sample, so that
     every ngspice process draws the same mismatch for the same seed."""
     lines = [
-        "* disloc rising threshold measurement",
+        "* disloc threshold measurement",
         f'.include "{header}"',
         f'.include "{cells}"',
         f'.include "{top}"',
@@ -75,10 +112,11 @@ def netlist(header, cells, top):
         ]
     lines += [
         "",
-        "* LOAD",
+        "* LOADS",
         f"cvok vok 0 {LOAD_FARADS:g}",
+        f"cbod bod 0 {LOAD_FARADS:g}",
         "",
-        "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vok disloc",
+        "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vok bod disloc",
     ]
     return "\n".join(lines) + "\n"
 
@@ -86,24 +124,47 @@ def netlist(header, cells, top):
 def control(measurements):
     # Every ramp starts from uic, all nodes at 0 V as they are at a 0 V supply. The operating point
     # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing.
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save vdd vok"]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(SIGNALS)}"]
     for one in measurements:
-        # Long steps through the hold's release have landed a unit netlist of the core on false
-        # states of the kit's resistor model, so the rise is cut into short pieces.
-        rise = [value for index in range(1, RISE_POINTS + 1)
-                for value in (one.window_begins * index / RISE_POINTS, one.start * index / RISE_POINTS)]
-        ramp = [0, 0, *rise, one.end_time, one.stop]
+        kind = "RELEASE" if one.release else "FALL" if one.falling else "RISE"
         lines += [
             "",
-            f"* {one.name.upper()}, CODE {pattern(one.code)} AT {one.temp:g} C",
+            f"* {one.name.upper()}, {kind} AT CODE {pattern(one.code)} AND {one.temp:g} C",
             *(f"alter vlevel{bit} dc={level}" for bit, level in zip((4, 3, 2, 1, 0), bits(one.code))),
             f"option temp={one.temp:g}",
-            f"alter @vsup[pwl] = [ {' '.join(map(_number, ramp))} ]",
+            f"alter @vsup[pwl] = [ {' '.join(map(_number, one.ramp()))} ]",
             f"tran {_number(MAX_STEP)} {_number(one.end_time)} 0 {_number(MAX_STEP)} uic",
-            f"wrdata {one.name}.txt v(vdd) v(vok)",
+            f"wrdata {one.name}.txt {' '.join(f'v({signal})' for signal in SIGNALS)}",
             "destroy all",
         ]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def offset_top(top, core, volts, path):
+    """A copy of the top cell disloc with a source of volts in series between the core's r2t and
+    the main sense's r2t, where a mismatch of MN3 would act. Returns path."""
+    ports, devices = read_devices(top, "disloc")
+    core_ports, _ = read_devices(core, CELL)
+    cores = [device for device in devices if device.model == CELL]
+    if len(cores) != 1 or len(cores[0].nodes) != len(core_ports):
+        raise TrimError(f"{top}: disloc must hold exactly one {CELL} with the {len(core_ports)} ports of {core}")
+    gate, source = (cores[0].nodes[core_ports.index(port)] for port in ("g", "r2t"))
+
+    senses = [device for device in devices if device.model == "disloc_sense" and len(device.nodes) == len(SENSE_PORTS)
+              and device.nodes[SENSE_PORTS.index("g")] == gate]
+    if len(senses) != 1 or senses[0].nodes[SENSE_PORTS.index("r2t")] != source:
+        raise TrimError(f"{top}: no single disloc_sense on the nodes {gate} and {source} of {CELL}, so the main sense is not found")
+    moved = f"{source}_offset"
+    if any(moved in device.nodes for device in devices):
+        raise TrimError(f"{top}: the node {moved} is already in use")
+
+    lines = [f"* disloc of {top} with {volts * 1e3:+.3f} mV on r2t of the main sense", f".subckt disloc {' '.join(ports)}"]
+    for device in devices:
+        nodes = [moved if device is senses[0] and node == source else node for node in device.nodes]
+        lines.append(" ".join([device.name, *nodes, device.model, *(f"{key}={value}" for key, value in device.parameters.items())]))
+    lines += [f"voffset {moved} {source} dc {_number(volts)}", ".ends disloc", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
 
 
 def environment(folder):
@@ -116,7 +177,7 @@ def environment(folder):
 
 
 def run(folder, stem, deck_netlist, measurements):
-    """Run one ngspice process over the measurements. Returns {name: (time, vdd, vok)}."""
+    """Run one ngspice process over the measurements. Returns {name: (time, vdd, vok, bod)}."""
     folder = Path(folder)
     if shutil.which("ngspice") is None:
         raise TrimError("ngspice is not on PATH")

@@ -7,14 +7,22 @@ from pathlib import Path
 import pytest
 
 from disloc_trim.codes import CODES
+from disloc_trim.errors import TrimError
 from disloc_trim.ladder import read_ladder
-from disloc_trim.procedure import PTAT_SHARE
+from disloc_trim.procedure import END_PARTS, code_ratios
+from disloc_trim.spice import offset_top
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/trim"
 SMALL = CASES / "ladder_small.spice"
+LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer", "disloc_flag")
 FIGURES = ["vth_untrimmed_v", "error_before_mv", "trim_code", "error_after_mv", *["vth_trimmed_v"] * 3, "drift_mv",
-           *["vth_code_m16_v"] * 3, "drift_code_m16_mv", *["vth_code_p15_v"] * 3, "drift_code_p15_mv"]
+           "vbo_untrimmed_v", *["vbo_trimmed_v"] * 3, "vbo_drift_mv", "flag_hysteresis_v",
+           *["vth_code_m16_v"] * 3, "drift_code_m16_mv", "prediction_error_m16_mv", *["vbo_code_m16_v"] * 3, "vbo_prediction_error_m16_mv",
+           *["vth_code_p15_v"] * 3, "drift_code_p15_mv", "prediction_error_p15_mv", *["vbo_code_p15_v"] * 3, "vbo_prediction_error_p15_mv"]
+for part in ("low_end", "high_end"):
+    FIGURES += [f"{part}_vth_untrimmed_v", f"{part}_trim_code", *[f"{part}_vth_trimmed_v"] * 3, *[f"{part}_vbo_trimmed_v"] * 3]
+OFFSET_GAIN = 25.0  # V of rising threshold per V of offset, the fake's
 
 
 def trim(*arguments, env=None):
@@ -37,7 +45,7 @@ def signoff(tmp_path):
     fake.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text("".join(f".subckt {cell} a\n.ends {cell}\n" for cell in LEAF_CELLS))
     (tmp_path / "work").mkdir()
     return {
         "PATH": f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}",
@@ -51,27 +59,49 @@ def bench(env, *extra):
     return trim("bench", "--core", SMALL, "--top", CASES / "top_small.spice", *extra, env=env)
 
 
-def fake_threshold(vth0, code, temp, step=0.0065, tempco=0.0, jump=0.0):
+def fake_threshold(vth0, code, temp, step=0.0055, tempco=0.0, jump=0.0):
     return vth0 * (1 + step * code) * (1 + tempco * (temp - 27)) + (jump if temp == 85 else 0.0)
 
 
-@pytest.mark.parametrize("vth0, tempco, jump", [(2.9, 0.0, 0.0), (3.1, -2e-5, 0.0), (2.8, 3e-5, 0.08), (3.2, 0.0, -0.15)],
+def fake_vbo(vbo0, code, temp, step=0.0055, tempco=0.0):
+    return vbo0 * (1 + step * code) * (1 + tempco * (temp - 27))
+
+
+def spread(values):
+    return (max(values) - min(values)) * 1e3
+
+
+@pytest.mark.parametrize("vth0, vbo0, tempco, jump", [(2.9, 3.3, 0.0, 0.0), (3.1, 3.4, -2e-5, 0.0), (2.95, 3.25, 3e-5, 0.08), (3.2, 3.35, 0.0, -0.15)],
                          ids=["low part", "high part", "late edge at 85 C", "early edge at 85 C"])
-def test_bench_prints_the_figures(signoff, vth0, tempco, jump):
-    done = bench(signoff | {"FAKE_VTH0": str(vth0), "FAKE_TEMPCO": str(tempco), "FAKE_JUMP_85": str(jump)})
+def test_bench_prints_the_figures(signoff, vth0, vbo0, tempco, jump):
+    done = bench(signoff | {"FAKE_VTH0": str(vth0), "FAKE_VBO0": str(vbo0), "FAKE_TEMPCO": str(tempco), "FAKE_VBO_TEMPCO": str(tempco),
+                            "FAKE_JUMP_85": str(jump)})
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert [name for name, _ in found] == FIGURES
 
-    ratios = read_ladder(SMALL).ratios(PTAT_SHARE)
-    code = min(CODES, key=lambda one: abs(vth0 * ratios[one] - 3.0))
-    trimmed = [fake_threshold(vth0, code, temp, tempco=tempco, jump=jump) for temp in (0, 27, 85)]
-    low = [fake_threshold(vth0, -16, temp, tempco=tempco, jump=jump) for temp in (0, 27, 85)]
-    high = [fake_threshold(vth0, 15, temp, tempco=tempco, jump=jump) for temp in (0, 27, 85)]
-    expected = [vth0, (vth0 - 3.0) * 1e3, code, (trimmed[1] - 3.0) * 1e3, *trimmed, (max(trimmed) - min(trimmed)) * 1e3,
-                *low, (max(low) - min(low)) * 1e3, *high, (max(high) - min(high)) * 1e3]
+    ratios = code_ratios(read_ladder(SMALL))
+    temps = (0, 27, 85)
+
+    def part(vth_untrimmed):
+        code = min(CODES, key=lambda one: abs(vth_untrimmed * ratios[one] - 3.0))
+        return code, [fake_threshold(vth_untrimmed, code, temp, tempco=tempco, jump=jump) for temp in temps], [fake_vbo(vbo0, code, temp, tempco=tempco) for temp in temps]
+
+    code, trimmed, vbo = part(vth0)
+    expected = [vth0, (vth0 - 3.0) * 1e3, code, (trimmed[1] - 3.0) * 1e3, *trimmed, spread(trimmed), vbo0, *vbo, spread(vbo), 0.1]
+    for listed in (-16, 15):
+        rising = [fake_threshold(vth0, listed, temp, tempco=tempco, jump=jump) for temp in temps]
+        falling = [fake_vbo(vbo0, listed, temp, tempco=tempco) for temp in temps]
+        expected += [*rising, spread(rising), (rising[1] - vth0 * ratios[listed]) * 1e3, *falling, None]
+    for _, volts in END_PARTS:
+        end_untrimmed = vth0 - OFFSET_GAIN * volts
+        end_code, end_trimmed, end_vbo = part(end_untrimmed)
+        expected += [end_untrimmed, end_code, *end_trimmed, *end_vbo]
+
+    assert len(found) == len(expected)
     for (name, value), wanted in zip(found, expected):
-        assert value == pytest.approx(wanted, abs=2e-6 if name.endswith("_v") else 2e-3), name
+        if wanted is not None:
+            assert value == pytest.approx(wanted, abs=2e-6 if name.endswith("_v") else 2e-3), name
     assert (Path(signoff["SIGNOFF_DIR"]) / "trim_checks_wide.sp").exists() == bool(jump)
 
 
@@ -89,9 +119,9 @@ def test_decks_share_one_netlist(signoff):
     assert decks[0].split(".control")[0] == decks[1].split(".control")[0]
 
 
-@pytest.mark.parametrize("vth0, code", [(2.5, 15), (3.6, -16)])
-def test_out_of_reach_warns_and_goes_on(signoff, vth0, code):
-    done = bench(signoff | {"FAKE_VTH0": str(vth0)})
+@pytest.mark.parametrize("vth0, vbo0, code", [(2.5, 3.3, 15), (3.6, 3.9, -16)])
+def test_out_of_reach_warns_and_goes_on(signoff, vth0, vbo0, code):
+    done = bench(signoff | {"FAKE_VTH0": str(vth0), "FAKE_VBO0": str(vbo0)})
     assert done.returncode == 0, done.stderr
     assert dict(figures(done.stdout))["trim_code"] == code
     assert "outside the reachable" in done.stderr
@@ -102,12 +132,64 @@ def test_out_of_reach_warns_and_goes_on(signoff, vth0, code):
     ("exit", "ngspice exited with 3"),
     ("garbled", "cannot read"),
     ("nocross", "no rising threshold of vok at code 00000 and 27 C"),
+    ("noflag", r"no V_BO of bod at code 00000 and 27 C: bod was already high .*\(4.4000 V\), so the flag was still asserted at the top of the fall \(4.700 V\)"),
 ])
 def test_failed_simulation_stops_the_bench(signoff, mode, message):
     done = bench(signoff | {"FAKE_NGSPICE_MODE": mode})
     assert done.returncode != 0
     assert re.search(message, done.stderr), done.stderr
     assert done.stdout == ""
+
+
+def test_assertion_by_lockout_is_no_vbo(signoff):
+    done = bench(signoff | {"FAKE_VTH0": "3.6", "FAKE_VBO0": "3.3"})
+    assert done.returncode != 0
+    assert "bod rose at 3.5000 V with vok low, so the flag did not assert ahead of the lockout" in done.stderr
+
+
+def test_netlist_without_the_flag_is_refused(signoff):
+    cells = Path(signoff["SIGNOFF_NETLIST"])
+    cells.write_text(cells.read_text().replace(".subckt disloc_flag", ".subckt disloc_flag_old"))
+    done = bench(signoff)
+    assert done.returncode != 0
+    assert "defines no disloc_flag; the trim bench's cell list must name every leaf cell" in done.stderr
+
+
+def test_end_parts_run_on_copies_of_the_top(signoff):
+    assert bench(signoff).returncode == 0
+    work = Path(signoff["SIGNOFF_DIR"])
+    main = (work / "trim_untrimmed.sp").read_text().split(".control")[0]
+    for part, volts in END_PARTS:
+        top = work / part / "top.spice"
+        decks = [(work / part / f"{stem}.sp").read_text().split(".control")[0] for stem in ("trim_untrimmed", "trim_checks")]
+        assert decks[0] == decks[1]
+        assert decks[0] == main.replace(str(CASES / "top_small.spice"), str(top))
+        assert f"voffset r2t_offset r2t dc {volts:.9g}" in top.read_text()
+
+
+def test_offset_copy_of_the_top(tmp_path):
+    path = offset_top(CASES / "top_small.spice", SMALL, 0.0125, tmp_path / "top.spice")
+    lines = path.read_text().splitlines()
+    assert lines[1] == ".subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok bod"
+    assert "xsense vdd vss g e1 e2 r2t_offset d share disloc_sense" in lines
+    assert "xsenseb vdd vss gb e1b e2b r2tb db shareb disloc_sense" in lines
+    assert "cwd d vss 5f" in lines
+    assert lines[-2:] == ["voffset r2t_offset r2t dc 0.0125", ".ends disloc"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xsense vdd vss g ", "xsense vdd vss gx ", "no single disloc_sense on the nodes g and r2t of disloc_core"),
+    ("e2 r2t d share", "e2 r2tx d share", "no single disloc_sense on the nodes g and r2t"),
+    ("xbuffer vdd", "xr2t_offset r2t_offset 0 1k\nxbuffer vdd", "the node r2t_offset is already in use"),
+    (" k6 disloc_core", " disloc_core", "exactly one disloc_core with the 30 ports"),
+], ids=["no main sense", "sense off r2t", "node in use", "core ports"])
+def test_offset_copy_refuses_an_unknown_top(tmp_path, old, new, message):
+    top = tmp_path / "top_in.spice"
+    text = (CASES / "top_small.spice").read_text()
+    assert old in text
+    top.write_text(text.replace(old, new, 1))
+    with pytest.raises(TrimError, match=message):
+        offset_top(top, SMALL, 0.01, tmp_path / "top.spice")
 
 
 def test_bench_needs_signoff():
@@ -142,15 +224,15 @@ def test_bad_netlist_is_refused(signoff, options, message):
 
 
 def test_codes_table_and_pick():
-    done = trim("codes", "--core", SMALL, "--vth", "2.75")
+    done = trim("codes", "--core", SMALL, "--vth", "2.85")
     assert done.returncode == 0
     assert len(done.stdout.splitlines()) == 34
-    assert done.stdout.splitlines()[-1] == "pick 01110 (+14), predicted 2.9999 V"
+    assert done.stdout.splitlines()[-1] == "pick 01010 (+10), predicted 2.9981 V"
 
 
 def test_codes_with_garbled_netlist(tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(SMALL.read_text().replace("w=1.41 l=160 ; eight", "w=1.41 l=1 60"))
+    path.write_text(SMALL.read_text().replace("w=1.41 l=267 ; eight", "w=1.41 l=2 67"))
     done = trim("codes", "--core", path)
     assert done.returncode != 0
     assert "core.spice:17: cannot read the device line 'xr8 n2 n3" in done.stderr

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from disloc_trim.crossing import read_waveform, rising_crossing
+from disloc_trim.crossing import crossing, read_waveform
 from disloc_trim.errors import TrimError, WindowMissed
 
 RATE = 2.0  # V/s
@@ -11,10 +11,11 @@ STEP = 1e-4  # s
 
 
 def ramp(start, stop, output):
-    """A supply ramp from start to stop at RATE with vok = output(vdd)."""
-    count = int(round((stop - start) / RATE / STEP)) + 1
+    """A supply ramp from start to stop at RATE, either way, with the output at output(vdd)."""
+    count = int(round(abs(stop - start) / RATE / STEP)) + 1
+    sign = 1 if stop > start else -1
     time = [index * STEP for index in range(count)]
-    vdd = [start + RATE * instant for instant in time]
+    vdd = [start + sign * RATE * instant for instant in time]
     return time, vdd, [output(supply) for supply in vdd]
 
 
@@ -23,32 +24,32 @@ def smooth_edge(edge, width=0.005):
 
 
 def test_known_edge_is_found():
-    assert rising_crossing(*ramp(2.8, 3.1, smooth_edge(2.9137))) == pytest.approx(2.9137, abs=2e-5)
+    assert crossing(*ramp(2.8, 3.1, smooth_edge(2.9137))) == pytest.approx(2.9137, abs=2e-5)
 
 
 def test_known_edge_with_coarse_samples():
     # vok - vdd/2 is linear in time here, so interpolation between two samples is exact.
     time, vdd = [0.0, 1.0, 2.0], [2.9, 3.0, 3.1]
     vok = [supply / 2 + 0.8 * (supply - 2.975) for supply in vdd]
-    assert rising_crossing(time, vdd, vok) == pytest.approx(2.975, abs=1e-12)
+    assert crossing(time, vdd, vok) == pytest.approx(2.975, abs=1e-12)
 
 
 def test_threshold_is_half_supply():
     # Against vdd the sigmoid would never cross, and against vdd/4 it would cross 5.5 mV early.
-    found = rising_crossing(*ramp(2.8, 3.1, smooth_edge(3.0, width=0.005)))
+    found = crossing(*ramp(2.8, 3.1, smooth_edge(3.0, width=0.005)))
     assert found == pytest.approx(3.0, abs=2e-5)
 
 
 def test_first_rising_edge_wins_over_a_later_falling_one():
     def pulse(vdd):
         return vdd if 2.90 <= vdd < 3.00 or vdd >= 3.10 else 0.0
-    assert rising_crossing(*ramp(2.8, 3.2, pulse)) == pytest.approx(2.90, abs=2 * RATE * STEP)
+    assert crossing(*ramp(2.8, 3.2, pulse)) == pytest.approx(2.90, abs=2 * RATE * STEP)
 
 
 def test_falling_edge_alone_is_no_threshold():
     time, vdd, vok = ramp(2.8, 3.2, lambda vdd: 0.0 if vdd >= 2.95 else vdd)
     with pytest.raises(WindowMissed, match="already high") as caught:
-        rising_crossing(time, vdd, vok)
+        crossing(time, vdd, vok)
     assert caught.value.early
 
 
@@ -56,25 +57,60 @@ def test_edge_before_the_window_is_ignored_when_vok_is_low_again():
     def glitch(vdd):
         return vdd if 2.82 <= vdd < 2.84 else (vdd if vdd >= 3.05 else 0.0)
     time, vdd, vok = ramp(2.8, 3.2, glitch)
-    assert rising_crossing(time, vdd, vok, after=(2.9 - 2.8) / RATE) == pytest.approx(3.05, abs=2 * RATE * STEP)
+    assert crossing(time, vdd, vok, after=(2.9 - 2.8) / RATE) == pytest.approx(3.05, abs=2 * RATE * STEP)
 
 
 def test_edge_before_the_window_is_early():
     time, vdd, vok = ramp(2.8, 3.2, lambda vdd: vdd if vdd >= 2.85 else 0.0)
     with pytest.raises(WindowMissed) as caught:
-        rising_crossing(time, vdd, vok, after=(2.9 - 2.8) / RATE)
+        crossing(time, vdd, vok, after=(2.9 - 2.8) / RATE)
     assert caught.value.early
 
 
 def test_no_edge_is_late():
     with pytest.raises(WindowMissed, match="never rose") as caught:
-        rising_crossing(*ramp(2.8, 3.2, lambda vdd: 0.0))
+        crossing(*ramp(2.8, 3.2, lambda vdd: 0.0))
     assert not caught.value.early
 
 
 def test_unequal_lengths_are_refused():
-    with pytest.raises(TrimError, match="differ in length"):
-        rising_crossing([0, 1], [2.9, 3.0], [0.0])
+    with pytest.raises(TrimError, match="vok differ in length"):
+        crossing([0, 1], [2.9, 3.0], [0.0])
+
+
+# FLAG EDGES
+def assertion(edge, width=0.005):
+    """bod on a falling supply: low above the edge, at the supply below it."""
+    return lambda vdd: vdd / (1 + math.exp((vdd - edge) / width))
+
+
+def test_assertion_on_a_falling_supply():
+    assert crossing(*ramp(3.45, 3.15, assertion(3.3021)), name="bod") == pytest.approx(3.3021, abs=2e-5)
+
+
+def test_release_on_a_rising_supply():
+    found = crossing(*ramp(3.3, 3.5, assertion(3.3944)), rises=False, name="bod")
+    assert found == pytest.approx(3.3944, abs=2e-5)
+
+
+def test_assertion_before_the_window_is_early():
+    time, vdd, bod = ramp(3.45, 3.15, assertion(3.5))
+    with pytest.raises(WindowMissed, match="bod was already high") as caught:
+        crossing(time, vdd, bod, name="bod")
+    assert caught.value.early
+
+
+def test_release_before_the_window_is_early():
+    time, vdd, bod = ramp(3.3, 3.5, assertion(3.25))
+    with pytest.raises(WindowMissed, match="bod was already low") as caught:
+        crossing(time, vdd, bod, rises=False, name="bod")
+    assert caught.value.early
+
+
+def test_no_assertion_is_late():
+    with pytest.raises(WindowMissed, match="bod never rose through vdd/2 up to the window's end at 3.1500 V") as caught:
+        crossing(*ramp(3.45, 3.15, lambda vdd: 0.0), name="bod")
+    assert not caught.value.early
 
 
 def write(tmp_path, text):
@@ -84,19 +120,20 @@ def write(tmp_path, text):
 
 
 def test_waveform_is_read(tmp_path):
-    path = write(tmp_path, " time v(vdd) v(vok)\n 0.0 2.9 0.0\n 1e-4 2.9002 1e-3\n")
-    assert read_waveform(path) == ([0.0, 1e-4], [2.9, 2.9002], [0.0, 1e-3])
+    path = write(tmp_path, " time v(vdd) v(vok) v(bod)\n 0.0 2.9 0.0 2.9\n 1e-4 2.9002 1e-3 2.9002\n")
+    assert read_waveform(path) == ([0.0, 1e-4], [2.9, 2.9002], [0.0, 1e-3], [2.9, 2.9002])
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "expected the columns"),
-    (" time v(vok) v(vdd)\n 0 0 0\n 1 1 1\n", "expected the columns"),
-    (" time v(vdd) v(vok)\n 0 2.9 0\n 1 2.9\n", "cannot read"),
-    (" time v(vdd) v(vok)\n 0 2.9 0\n 1 2.9 abc\n", "cannot read"),
-    (" time v(vdd) v(vok)\n 0 2.9 0\n 1 nan 0\n", "cannot read"),
-    (" time v(vdd) v(vok)\n 1 2.9 0\n 0 2.9 0\n", "time runs backwards"),
-    (" time v(vdd) v(vok)\n 0 2.9 0\n", "fewer than two"),
-], ids=["empty", "columns swapped", "short row", "text", "nan", "backwards", "one point"])
+    (" time v(vok) v(vdd) v(bod)\n 0 0 0 0\n 1 1 1 1\n", "expected the columns"),
+    (" time v(vdd) v(vok)\n 0 2.9 0\n 1 2.9 0\n", "expected the columns"),
+    (" time v(vdd) v(vok) v(bod)\n 0 2.9 0 2.9\n 1 2.9 0\n", "cannot read"),
+    (" time v(vdd) v(vok) v(bod)\n 0 2.9 0 2.9\n 1 2.9 abc 2.9\n", "cannot read"),
+    (" time v(vdd) v(vok) v(bod)\n 0 2.9 0 2.9\n 1 nan 0 2.9\n", "cannot read"),
+    (" time v(vdd) v(vok) v(bod)\n 1 2.9 0 2.9\n 0 2.9 0 2.9\n", "time runs backwards"),
+    (" time v(vdd) v(vok) v(bod)\n 0 2.9 0 2.9\n", "fewer than two"),
+], ids=["empty", "columns swapped", "no bod", "short row", "text", "nan", "backwards", "one point"])
 def test_garbled_waveform_is_refused(tmp_path, text, message):
     with pytest.raises(TrimError, match=message):
         read_waveform(write(tmp_path, text))

@@ -46,13 +46,16 @@ def measure(seed, folder):
 
 
 def test_same_seed_same_draw(tmp_path):
-    runs = [measure(seed, tmp_path / f"run{index}") for index, seed in enumerate((1, 1, 2))]
+    # Two ngspice processes at a time at most.
     outputs = []
-    for run in runs:
-        stdout, stderr = run.communicate()
-        assert run.returncode == 0, stderr
-        outputs.append(dict(re.findall(r"(?m)^(vth_untrimmed_v) = (\S+)$", stdout)) | {"all": stdout})
+    for pair in ((1, 1), (2,)):
+        runs = [measure(seed, tmp_path / f"run{len(outputs) + index}") for index, seed in enumerate(pair)]
+        for run in runs:
+            stdout, stderr = run.communicate()
+            assert run.returncode == 0, stderr
+            outputs.append(dict(re.findall(r"(?m)^(vth_untrimmed_v|vbo_untrimmed_v) = (\S+)$", stdout)) | {"all": stdout})
 
     assert outputs[0]["all"] == outputs[1]["all"]
-    first, other = float(outputs[0]["vth_untrimmed_v"]), float(outputs[2]["vth_untrimmed_v"])
-    assert abs(first - other) > 1e-4, "another seed must draw another mismatch"
+    for name in ("vth_untrimmed_v", "vbo_untrimmed_v"):
+        first, other = float(outputs[0][name]), float(outputs[2][name])
+        assert abs(first - other) > 1e-4, f"another seed must draw another mismatch ({name})"

@@ -3,11 +3,31 @@ import re
 import sys
 from pathlib import Path
 
+BLEND = 0.002  # V over which an output passes from one rail to the other
 
-def threshold(code, temp):
-    volts = float(os.environ.get("FAKE_VTH0", "2.9")) * (1 + float(os.environ.get("FAKE_STEP", "0.0065")) * code)
-    volts *= 1 + float(os.environ.get("FAKE_TEMPCO", "0")) * (temp - 27)
-    return volts + (float(os.environ.get("FAKE_JUMP_85", "0")) if temp == 85 else 0.0)
+
+def number(name, default):
+    return float(os.environ.get(name, default))
+
+
+def offset(deck):
+    """Volts of the source on the main sense's r2t in the included top, if any."""
+    for path in re.findall(r'(?m)^\.include "(.*)"$', deck):
+        if match := re.search(r"(?m)^voffset \S+ \S+ dc (\S+)$", Path(path).read_text() if Path(path).is_file() else ""):
+            return float(match[1])
+    return 0.0
+
+
+def rising(code, temp, shift):
+    volts = (number("FAKE_VTH0", "2.9") - number("FAKE_OFFSET_GAIN", "25") * shift) * (1 + number("FAKE_STEP", "0.0055") * code)
+    volts *= 1 + number("FAKE_TEMPCO", "0") * (temp - 27)
+    return volts + (number("FAKE_JUMP_85", "0") if temp == 85 else 0.0)
+
+
+def vbo(code, temp):
+    volts = number("FAKE_VBO0", "3.3") * (1 + number("FAKE_STEP", "0.0055") * code)
+    volts *= 1 + number("FAKE_VBO_TEMPCO", "0") * (temp - 27)
+    return volts
 
 
 def supply(ramp, time):
@@ -18,15 +38,39 @@ def supply(ramp, time):
     return points[-1][1]
 
 
+def share(vdd, edge):
+    return min(1.0, max(0.0, (vdd - edge) / BLEND + 0.5))
+
+
+def waveform(mode, code, temp, shift, ramp, step, stop):
+    """Rows of vdd, vok and bod with both hystereses, from 0 V up."""
+    edge, fall = rising(code, temp, shift), vbo(code, temp)
+    lockout_edge, release = edge - number("FAKE_HYSTERESIS", "0.1"), fall + number("FAKE_FLAG_HYSTERESIS", "0.1")
+    released, cleared = False, False
+    rows = []
+    for index in range(int(round(stop / step)) + 1):
+        time = index * step
+        vdd = supply(ramp, time)
+        if mode != "nocross":
+            released = vdd > lockout_edge - BLEND if released else vdd > edge + BLEND
+        if mode != "noflag":
+            cleared = vdd > fall - BLEND if cleared else vdd > release + BLEND
+        high = 0.0 if mode == "nocross" else share(vdd, lockout_edge if released else edge)
+        free = 0.0 if mode == "noflag" else share(vdd, fall if cleared else release)
+        rows.append((time, vdd, vdd * high, vdd * (1 - high * free)))
+    return rows
+
+
 def main():
     mode = os.environ.get("FAKE_NGSPICE_MODE", "good")
     deck = Path(sys.argv[-1]).read_text()
     if mode == "exit":
         return 3
     if mode == "error":
-        print("Error: unknown subckt: xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vok disloc")
+        print("Error: unknown subckt: xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vok bod disloc")
         return 0
 
+    shift = offset(deck)
     control = deck.split(".control", 1)[1]
     levels, temp, ramp, step, stop = {}, 27.0, [], 1e-4, 0.0
     for line in control.splitlines():
@@ -42,15 +86,10 @@ def main():
         elif match := re.match(r"wrdata (\S+)", line):
             code = sum(levels.get(bit, 0) << bit for bit in range(5))
             code -= 32 if code >= 16 else 0
-            edge = threshold(code, temp)
-            rows = [" time v(vdd) v(vok)"]
+            rows = [" time v(vdd) v(vok) v(bod)"]
             if mode == "garbled":
                 rows.append(" 0.0 nan-ish")
-            for index in range(int(round(stop / step)) + 1):
-                time = index * step
-                vdd = supply(ramp, time)
-                share = 0.0 if mode == "nocross" else min(1.0, max(0.0, (vdd - edge) / 0.002 + 0.5))
-                rows.append(f" {time:.10e} {vdd:.10e} {vdd * share:.10e}")
+            rows += [" ".join(f"{value:.10e}" for value in row) for row in waveform(mode, code, temp, shift, ramp, step, stop)]
             Path(match[1]).write_text("\n".join(rows) + "\n")
     return 0
 

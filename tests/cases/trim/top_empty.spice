@@ -1,2 +1,2 @@
-.subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok
+.subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok bod
 .ends disloc
