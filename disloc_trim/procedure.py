@@ -17,7 +17,7 @@ DIODE = prediction.Diode(current=98.74999e-9, voltage=1.344440, slope=80.92296e-
 
 # A sense decides where its branch current balances the PTAT branch, and that current falls as
 # the supply rises, because the drain voltages in the sense follow vdd. The pulls are fitted to
-# the listed codes of the trim bench at tt without mismatch on the same circuits, where the errors
+# the listed codes of this procedure at tt without mismatch on the same circuits, where the errors
 # at 10000 and 01111 were 3.5 mV (rising) and 2.9 mV (V_BO) without them. The core bench holds d
 # at 2.0 V, which pulls about three times harder.
 RISING_SENSE = prediction.Sense(DIODE, pull=-0.0102)  # 1/V
