@@ -114,8 +114,12 @@ def main(argv=None):
             _codes(options)
             return 0
         setup = _signoff_setup(options) if options.command == "bench" else _own_setup(options)
-        result = procedure.run(setup)
-        ends = procedure.end_parts(setup, result) if options.command == "bench" or options.ends else {}
+
+        # The listed codes and the end parts are cases of the design, not of a sample, so under
+        # signoff they run on the first seed of each corner only.
+        first = options.command != "bench" or os.environ.get("SIGNOFF_SEED", "1") == "1"
+        result = procedure.run(setup, listed=first)
+        ends = procedure.end_parts(setup, result) if (options.command == "bench" and first) or options.ends else {}
     except TrimError as error:
         print(f"disloc-trim: {error}", file=sys.stderr)
         return 1

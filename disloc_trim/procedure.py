@@ -80,6 +80,8 @@ class Result:
         if self.release is not None:
             rows.append(("flag_hysteresis_v", f"{self.release - self.vbo_trimmed[TRIM_TEMP]:.6f}"))
         for label, _ in LISTED_CODES:
+            if label not in self.listed_predicted:
+                continue
             rise, fall = self.listed_predicted[label]
             rows += [(f"vth_code_{label}_v", f"{self.listed[label][temp]:.6f}") for temp in TEMPERATURES]
             rows.append((f"drift_code_{label}_mv", f"{spread(self.listed[label].values()) * 1e3:.3f}"))
