@@ -27,10 +27,10 @@ bthermometer celsius 0 v=temper
 *   N2 = R_total/rb, (R1' + R_th2)/R2' = (fh + u3 + u2 + u1 + u0 + r1b + (R_top + ra) || rb)/r2b
 * The PTAT share of the bracket is taken as 0.43 for both senses. Each pair's design difference is
 * n_F V_T ln 8 with the emission coefficient of the schematic at tt.
-let n_design = 1.280449
-let k_design = 16.63021
-let n2_design = 1.426372
-let k2_design = 17.90993
+let n_design = 1.279449
+let k_design = 16.65867
+let n2_design = 1.425306
+let k2_design = 17.90725
 let ptat_share = 0.43
 let current = 100e-9
 let vtap = 0

@@ -9,30 +9,30 @@
 xrh_1 vdd n1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * s4: 16 steps, in while trim4 = 0
-xs4_1 n1 s4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xs4_2 s4_1 n2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
+xs4_1 n1 s4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=316.8
+xs4_2 s4_1 n2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=316.8
 
 * s3: 8 steps
-xs3_1 n2 n3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
+xs3_1 n2 n3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=316.8
 
 * s2: 4 steps
-xs2_1 n3 n4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=133.48
+xs2_1 n3 n4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=158.39
 
 * s1: 2 steps
-xs1_1 n4 n5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=66.74
+xs1_1 n4 n5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=79.18
 
 * s0: 1 step
-xs0_1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=33.37
+xs0_1 n5 n6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=39.57
 
 * rt: centres the rising threshold at tt
 xrt_1 n6 rt_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrt_2 rt_1 rt_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xrt_3 rt_2 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=132.64
+xrt_3 rt_2 tap vss sky130_fd_pr__res_xhigh_po w=1.41 l=28.66
 
 * ra: sets V_BO
 xra_1 tap ra_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xra_2 ra_1 ra_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xra_3 ra_2 tap2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=73.59
+xra_3 ra_2 tap2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=73.74
 
 * rb: R_b2
 xrb_1 tap2 rb_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -58,26 +58,26 @@ xrb_20 rb_19 rb_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xrb_21 rb_20 vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * th: twin of rh, in once released
-xth_1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=225.62
+xth_1 tap m1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=226.08
 
 * t4: twin of s4
-xt4_1 m1 t4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
-xt4_2 t4_1 t4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
-xt4_3 t4_2 t4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
-xt4_4 t4_3 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
+xt4_1 m1 t4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
+xt4_2 t4_1 t4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
+xt4_3 t4_2 t4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
+xt4_4 t4_3 m2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
 
 * t3: twin of s3
-xt3_1 m2 t3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
-xt3_2 t3_1 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
+xt3_1 m2 t3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
+xt3_2 t3_1 m3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
 
 * t2: twin of s2
-xt2_1 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=160.86
+xt2_1 m3 m4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=191.27
 
 * t1: twin of s1
-xt1_1 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=80.44
+xt1_1 m4 m5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=95.62
 
 * t0: twin of s0
-xt0_1 m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=40.22
+xt0_1 m5 m6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=47.79
 
 * r1: nulls the threshold's slope with tc1 = -1.47e-3/K and the flag's load
 xr1_1 m6 r1_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -104,34 +104,34 @@ xr1_21 r1_20 r1_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_22 r1_21 r1_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_23 r1_22 r1_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1_24 r1_23 r1_24 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1_25 r1_24 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
+xr1_25 r1_24 g vss sky130_fd_pr__res_xhigh_po w=1.41 l=70.46
 
 * r2: 553k, crossing current near 99 nA at 27 C
 xr2_1 r2t r2_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr2_2 r2_1 e3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 
 * fh: flag hysteresis, shorted once the flag is released
-xfh_1 tap2 fh_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
-xfh_2 fh_1 k1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
+xfh_1 tap2 fh_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.09
+xfh_2 fh_1 k1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.09
 
 * u4: twin of s4
-xu4_1 k1 u4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
-xu4_2 u4_1 u4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
-xu4_3 u4_2 u4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
-xu4_4 u4_3 k2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
+xu4_1 k1 u4_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
+xu4_2 u4_1 u4_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
+xu4_3 u4_2 u4_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
+xu4_4 u4_3 k2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
 
 * u3: twin of s3
-xu3_1 k2 u3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
-xu3_2 u3_1 k3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
+xu3_1 k2 u3_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
+xu3_2 u3_1 k3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
 
 * u2: twin of s2
-xu2_1 k3 k4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=212.57
+xu2_1 k3 k4 vss sky130_fd_pr__res_xhigh_po w=1.41 l=252.73
 
 * u1: twin of s1
-xu1_1 k4 k5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=106.29
+xu1_1 k4 k5 vss sky130_fd_pr__res_xhigh_po w=1.41 l=126.35
 
 * u0: twin of s0
-xu0_1 k5 k6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.16
+xu0_1 k5 k6 vss sky130_fd_pr__res_xhigh_po w=1.41 l=63.16
 
 * r1b: nulls V_BO's slope with the main sense's load
 xr1b_1 k6 r1b_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -156,8 +156,7 @@ xr1b_19 r1b_18 r1b_19 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1b_20 r1b_19 r1b_20 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1b_21 r1b_20 r1b_21 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xr1b_22 r1b_21 r1b_22 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1b_23 r1b_22 r1b_23 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xr1b_24 r1b_23 gb vss sky130_fd_pr__res_xhigh_po w=1.41 l=85.34
+xr1b_23 r1b_22 gb vss sky130_fd_pr__res_xhigh_po w=1.41 l=123.2
 
 * r2b: R2'
 xr2b_1 r2tb r2b_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
@@ -191,12 +190,13 @@ xdlong_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_3 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
 xdlong_4 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
-xdeight_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xdeight_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=266.98
-xdbranch_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
-xdbranch_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=171.14
-xdflag_twin_step_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.16
-xdflag_twin_step_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=53.16
+xdlong_5 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=187.21
+xdeight_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=316.8
+xdeight_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=316.8
+xdbranch_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=70.46
+xdbranch_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=70.46
+xdflag_twin_step_1 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=63.16
+xdflag_twin_step_2 vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=63.16
 xqd_1 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_2 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqd_3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -7,12 +7,13 @@ set step 6.44                   ;# pnp pitch, the kit's own
 # name, first column, top end, channels above and below, strips left to right
 # The units of a segment are numbered left to right through the rows in this order. The long row
 # is mirrored about rh, except at 10, 22 and 32 strips from it, where one side holds rb and the
-# other r1b. That puts the centroids of rb and r1b on rh too, although both have odd counts.
+# other r1b, and at 8 strips, where a dummy faces r1b. That puts the centroid of rb on rh, although
+# its count is odd, and that of r1b 0.7 um from it.
 set rows {
     long 0 0 top middle {
         dlong dlong
         r1b rb r1 r1b rb r1 rb rb r1 r1b rb r1 r1b rb r1 r1b r1b r1 r1b rb
-        r1 r1b rb r1 r1b rb r1 r1b r1b r1 r1b rb r1 ra rt r1
+        r1 r1b rb r1 r1b rb r1 r1b r1b r1 dlong rb r1 ra rt r1
         r2b r2 rh r2 r2b
         r1 rt ra r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb
         r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b r1 rb r1b

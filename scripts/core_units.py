@@ -10,21 +10,22 @@ WIDTH = 1.41  # um
 # ngspice found false states of the kit's voltage coefficient (doc/failures.md).
 UNITS = {
     "long": 187.21,  # half of R2
-    "eight": 266.98,  # eight trim steps
-    "four": 133.48,
-    "two": 66.74,
-    "step": 33.37,  # one trim step, 49.3 kOhm
-    "top": 132.64,  # 196.0 kOhm
-    "tap2": 73.59,  # 108.7 kOhm
-    "branch": 171.14,  # 252.8 kOhm
-    "twin_hysteresis": 225.62,  # twins of the top segments in R1, 1.2051 of their segment
-    "twin_four": 160.86,
-    "twin_two": 80.44,
-    "twin_step": 40.22,
-    "flag_branch": 85.34,  # 126.1 kOhm
-    "flag_twin_four": 212.57,  # twins of the top segments in R1', 1.5923 of their segment
-    "flag_twin_two": 106.29,
-    "flag_twin_step": 53.16,
+    "eight": 316.80,  # eight trim steps
+    "four": 158.39,
+    "two": 79.18,
+    "step": 39.57,  # one trim step, 58.5 kOhm
+    "top": 28.66,  # 42.4 kOhm
+    "tap2": 73.74,  # 109.0 kOhm
+    "branch": 70.46,  # 104.1 kOhm
+    "flag_hysteresis": 171.09,  # 252.8 kOhm
+    "twin_hysteresis": 226.08,  # twins of the top segments in R1, 1.2076 of their segment
+    "twin_four": 191.27,
+    "twin_two": 95.62,
+    "twin_step": 47.79,
+    "flag_branch": 123.20,  # 182.0 kOhm
+    "flag_twin_four": 252.73,  # twins of the top segments in R1', 1.5956 of their segment
+    "flag_twin_two": 126.35,
+    "flag_twin_step": 63.16,
 }
 
 # SEGMENTS
@@ -48,18 +49,18 @@ SEGMENTS = (
     ("t0", "m5", "m6", [("twin_step", 1)], "twin of s0"),
     ("r1", "m6", "g", [("long", 24), ("branch", 1)], "nulls the threshold's slope with tc1 = -1.47e-3/K and the flag's load"),
     ("r2", "r2t", "e3", [("long", 2)], "553k, crossing current near 99 nA at 27 C"),
-    ("fh", "tap2", "k1", [("branch", 2)], "flag hysteresis, shorted once the flag is released"),
+    ("fh", "tap2", "k1", [("flag_hysteresis", 2)], "flag hysteresis, shorted once the flag is released"),
     ("u4", "k1", "k2", [("flag_twin_four", 4)], "twin of s4"),
     ("u3", "k2", "k3", [("flag_twin_four", 2)], "twin of s3"),
     ("u2", "k3", "k4", [("flag_twin_four", 1)], "twin of s2"),
     ("u1", "k4", "k5", [("flag_twin_two", 1)], "twin of s1"),
     ("u0", "k5", "k6", [("flag_twin_step", 1)], "twin of s0"),
-    ("r1b", "k6", "gb", [("long", 23), ("flag_branch", 1)], "nulls V_BO's slope with the main sense's load"),
+    ("r1b", "k6", "gb", [("long", 22), ("flag_branch", 1)], "nulls V_BO's slope with the main sense's load"),
     ("r2b", "r2tb", "e3b", [("long", 2)], "R2'"),
 )
 
 # DUMMIES, as drawn at the ends of each row of units
-RESISTOR_DUMMIES = {"long": 4, "eight": 2, "branch": 2, "flag_twin_step": 2}
+RESISTOR_DUMMIES = {"long": 5, "eight": 2, "branch": 2, "flag_twin_step": 2}
 PNP_DUMMIES = 22
 
 PORTS = "vdd vss tap tap2 g e1 e2 r2t gb e1b e2b r2tb n1 n2 n3 n4 n5 n6 m1 m2 m3 m4 m5 m6 k1 k2 k3 k4 k5 k6"

@@ -10,22 +10,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TEMPS = (0.0, 27.0, 85.0)
 CODES = {"00000": 0, "10000": -16, "01111": 15}
-STEP = 49339.7  # Ohm, one top step
+STEP = 58500.0  # Ohm, one top step
 SEGMENT_STEPS = (("s4", 16), ("s3", 8), ("s2", 4), ("s1", 2), ("s0", 1))
 TC1, TC2 = -1.47e-3, 2.7e-6
 HELD = 2.0  # V on d and d2
 
 # SIZES, Ohm; factors are of the top segment each twin follows
 SIZES = {
-    "r_h": 273672.0,  # main hysteresis segment
-    "r_t": 742422.0,  # fixed part of the top
-    "r_a": 661901.0,  # tap to tap2
+    "r_h": 273952.0,  # main hysteresis segment
+    "r_t": 595538.0,  # fixed part of the top
+    "r_a": 662120.0,  # tap to tap2
     "r_b2": 5808127.3,  # tap2 to vss, 21 long units
-    "r_1": 6909400.0,  # R1 without twins
-    "f": 1.20514,  # R1 twins
-    "r_1b": 6487390.0,  # R1' without twins or flag segment
-    "g": 1.59234,  # R1' twins
-    "r_fh": 505667.0,  # flag hysteresis segment in R1'
+    "r_1": 6741980.0,  # R1 without twins
+    "f": 1.20761,  # R1 twins
+    "r_1b": 6266740.0,  # R1' without twins or flag segment
+    "g": 1.59557,  # R1' twins
+    "r_fh": 505542.0,  # flag hysteresis segment in R1'
     "r_2": 553155.1,  # R2 and R2'
 }
 
