@@ -119,7 +119,7 @@ def main(argv=None):
         # signoff they run on the first seed of each corner only.
         first = options.command != "bench" or os.environ.get("SIGNOFF_SEED", "1") == "1"
         result = procedure.run(setup, listed=first)
-        ends = procedure.end_parts(setup, result) if (options.command == "bench" and first) or options.ends else {}
+        ends = procedure.end_parts(setup, result) if (options.command == "bench" and first) or getattr(options, "ends", False) else {}
     except TrimError as error:
         print(f"disloc-trim: {error}", file=sys.stderr)
         return 1

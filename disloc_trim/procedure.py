@@ -63,6 +63,7 @@ class Result:
     vbo_listed: dict  # label: {temperature: V}
     listed_predicted: dict  # label: (rising, V_BO) at TRIM_TEMP
     release: float = None  # V, flag release at the chosen code and TRIM_TEMP
+    releases: dict = dataclasses.field(default_factory=dict)  # (label, temperature): V, at the listed codes
 
     def figures(self):
         """(name, text) pairs in the order they are printed."""
@@ -88,6 +89,8 @@ class Result:
             rows.append((f"prediction_error_{label}_mv", f"{(self.listed[label][TRIM_TEMP] - rise) * 1e3:.3f}"))
             rows += [(f"vbo_code_{label}_v", f"{self.vbo_listed[label][temp]:.6f}") for temp in TEMPERATURES]
             rows.append((f"vbo_prediction_error_{label}_mv", f"{(self.vbo_listed[label][TRIM_TEMP] - fall) * 1e3:.3f}"))
+        for (label, temp), level in self.releases.items():
+            rows.append((f"flag_hysteresis_code_{label}_{temp:g}c_v", f"{level - self.vbo_listed[label][temp]:.6f}"))
         return rows
 
     def end_figures(self, part):
@@ -204,6 +207,12 @@ def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None):
             listed_predicted[label] = (vth_untrimmed * ratios[one], vbo_untrimmed * falls[one])
             requests += [(f"code_{label}_{temp:g}c", one, temp, window(listed_predicted[label][0])) for temp in TEMPERATURES]
             requests += [(f"vbo_code_{label}_{temp:g}c", one, temp, window(listed_predicted[label][1]), "fall") for temp in TEMPERATURES]
+
+        # The flag's hysteresis is PTAT and scales with the code, so it is widest at 01111 and
+        # 85 C and narrowest at 10000 and 0 C.
+        for label, temp, hysteresis in (("p15", 85.0, 0.13), ("m16", 0.0, 0.08)):
+            requests.append((f"release_{label}_{temp:g}c", dict(LISTED_CODES)[label], temp,
+                             window(listed_predicted[label][1] + hysteresis), "release"))
     found = thresholds(setup, "trim_checks", requests)
 
     def by_temperature(prefix):
@@ -212,7 +221,8 @@ def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None):
     return Result(vth_untrimmed, vbo_untrimmed, code, predicted, reachable, by_temperature("trimmed"), by_temperature("vbo_trimmed"),
                   {label: by_temperature(f"code_{label}") for label in listed_predicted},
                   {label: by_temperature(f"vbo_code_{label}") for label in listed_predicted}, listed_predicted,
-                  found.get("release_27c"))
+                  found.get("release_27c"),
+                  {(label, temp): found[f"release_{label}_{temp:g}c"] for label, temp in (("p15", 85.0), ("m16", 0.0)) if listed})
 
 
 def end_parts(setup, result, warn=None):

@@ -19,7 +19,9 @@ LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer", "
 FIGURES = ["vth_untrimmed_v", "error_before_mv", "trim_code", "error_after_mv", *["vth_trimmed_v"] * 3, "drift_mv",
            "vbo_untrimmed_v", *["vbo_trimmed_v"] * 3, "vbo_drift_mv", "flag_hysteresis_v",
            *["vth_code_m16_v"] * 3, "drift_code_m16_mv", "prediction_error_m16_mv", *["vbo_code_m16_v"] * 3, "vbo_prediction_error_m16_mv",
-           *["vth_code_p15_v"] * 3, "drift_code_p15_mv", "prediction_error_p15_mv", *["vbo_code_p15_v"] * 3, "vbo_prediction_error_p15_mv"]
+           *["vth_code_p15_v"] * 3, "drift_code_p15_mv", "prediction_error_p15_mv", *["vbo_code_p15_v"] * 3, "vbo_prediction_error_p15_mv",
+           "flag_hysteresis_code_p15_85c_v", "flag_hysteresis_code_m16_0c_v"]
+SAMPLE_FIGURES = FIGURES[:13]
 for part in ("low_end", "high_end"):
     FIGURES += [f"{part}_vth_untrimmed_v", f"{part}_trim_code", *[f"{part}_vth_trimmed_v"] * 3, *[f"{part}_vbo_trimmed_v"] * 3]
 OFFSET_GAIN = 25.0  # V of rising threshold per V of offset, the fake's
@@ -71,6 +73,12 @@ def spread(values):
     return (max(values) - min(values)) * 1e3
 
 
+def test_later_seeds_leave_out_the_listed_cases(signoff):
+    done = bench(signoff | {"SIGNOFF_SEED": "2", "FAKE_VTH0": "2.9", "FAKE_VBO0": "3.3"})
+    assert done.returncode == 0, done.stderr
+    assert [name for name, _ in figures(done.stdout)] == SAMPLE_FIGURES
+
+
 @pytest.mark.parametrize("vth0, vbo0, tempco, jump", [(2.9, 3.3, 0.0, 0.0), (3.1, 3.4, -2e-5, 0.0), (2.95, 3.25, 3e-5, 0.08), (3.2, 3.35, 0.0, -0.15)],
                          ids=["low part", "high part", "late edge at 85 C", "early edge at 85 C"])
 def test_bench_prints_the_figures(signoff, vth0, vbo0, tempco, jump):
@@ -93,6 +101,7 @@ def test_bench_prints_the_figures(signoff, vth0, vbo0, tempco, jump):
         rising = [fake_threshold(vth0, listed, temp, tempco=tempco, jump=jump) for temp in temps]
         falling = [fake_vbo(vbo0, listed, temp, tempco=tempco) for temp in temps]
         expected += [*rising, spread(rising), (rising[1] - vth0 * ratios[listed]) * 1e3, *falling, None]
+    expected += [0.1, 0.1]
     for _, volts in END_PARTS:
         end_untrimmed = vth0 - OFFSET_GAIN * volts
         end_code, end_trimmed, end_vbo = part(end_untrimmed)
