@@ -218,3 +218,9 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Cause: the step control let the 20 us largest step carry the slow rise of `d` into the Schmitt trigger's switching point, and the solution at the end of that step was a released state that the next steps undid. The same deck with the largest step at 10 us or 5 us gives four clean edges of each output.
 - Fix: the cycle bench takes 10 us as its largest step.
 
+## Trim range short of +260 mV once the flag was in
+
+- Seen in the `trim` bench at tt on the first sizes with both senses: code 01111 reached 3.234 V from an untrimmed 3.001 V, +7.8 % or +233 mV, where the specification asks the ladder to span at least ±260 mV. A part at 2.75 V could not reach 3.000 V.
+- Cause: the twins in R1 are 1.21 of their segments rather than 0.61, so a segment switched in also takes out more of R1 than its share of R_th, and the bracket falls by about a tenth of what N gains.
+- Fix: the top step grew from 49.3 to 58.5 kOhm and the sizes were solved again with scripts/flag_sizing.py. Code 01111 now gives +267 mV and 10000 gives -316 mV at tt and 27 C in the sizing run, with the slope flat over the codes as before.
+
