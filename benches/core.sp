@@ -61,12 +61,12 @@ let temps[1] = 27
 let temps[2] = 85
 * Every vector is made before the first analysis, so that later plots still see it.
 let vf = vector(3)
-let vth = vector(6)
-let vth_m16 = vector(6)
-let vth_p15 = vector(6)
-let vbo = vector(6)
-let vbo_m16 = vector(6)
-let vbo_p15 = vector(6)
+let vth = vector(4)
+let vth_m16 = vector(4)
+let vth_p15 = vector(4)
+let vbo = vector(4)
+let vbo_m16 = vector(4)
+let vbo_p15 = vector(4)
 let pass = 0
 let card = 0
 let shift = 0
@@ -127,12 +127,13 @@ end
 * ngspice holds res_xhigh_po at its 27 C value. Scaling every resistor by k is the same as
 * reading each composite diode at 1/k of its current, so every diode is raised by V_F(I_c/k) -
 * V_F(I_c) from the sweep above, with k = (1 + tc1 (T - 25) + tc2 (T - 25)^2) over its value at
-* 27 C: the per-device card's tc1 of -1.47e-3/K first, which R1 and R1' null, then the combined
-* card's -2.47e-3/K, and tc2 = 2.7e-6/K^2 in both.
-while pass < 6
+* 27 C, with the per-device card's tc1 of -1.47e-3/K, which R1 and R1' null, and tc2 = 2.7e-6/K^2.
+* A fourth pass at 27 C adds 10 mV to every diode, and its sensitivity gives the thresholds for
+* the combined card's -2.47e-3/K without three more passes.
+while pass < 4
   let card = floor(pass/3)
-  let t = temps[pass - 3*card]
-  let shift = shift_kit[pass - 3*card]*(1 - card) + shift_combined[pass - 3*card]*card
+  let t = temps[pass - 2*card]
+  let shift = shift_kit[pass - 3*card]*(1 - card) + (shift_kit[1] + 0.01)*card
   alterparam vf_shift = $&shift
   reset
   option temp=$&t
@@ -206,8 +207,10 @@ else
   let vbo_slope_mv_per_k = 1000*(vbo[2] - vbo[0])/85
   let vbo_slope_m16_mv_per_k = 1000*(vbo_m16[2] - vbo_m16[0])/85
   let vbo_slope_p15_mv_per_k = 1000*(vbo_p15[2] - vbo_p15[0])/85
-  let vth_slope_combined_tc_mv_per_k = 1000*(vth[5] - vth[3])/85
-  let vbo_slope_combined_tc_mv_per_k = 1000*(vbo[5] - vbo[3])/85
+  let vth_per_shift = (vth[3] - vth[1])/0.01
+  let vbo_per_shift = (vbo[3] - vbo[1])/0.01
+  let vth_slope_combined_tc_mv_per_k = vth_slope_mv_per_k + 1000*vth_per_shift*(shift_combined[2] - shift_kit[2] - shift_combined[0] + shift_kit[0])/85
+  let vbo_slope_combined_tc_mv_per_k = vbo_slope_mv_per_k + 1000*vbo_per_shift*(shift_combined[2] - shift_kit[2] - shift_combined[0] + shift_kit[0])/85
   print vf_slope_mv_per_k vth_slope_mv_per_k vth_slope_m16_mv_per_k vth_slope_p15_mv_per_k
   print vbo_slope_mv_per_k vbo_slope_m16_mv_per_k vbo_slope_p15_mv_per_k
   print vth_slope_combined_tc_mv_per_k vbo_slope_combined_tc_mv_per_k
