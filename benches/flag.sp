@@ -28,7 +28,8 @@ vground vss 0 0
 * LEVELS
 * Each is the ramp's supply at the crossing time, from the triangle's equation.
 save v(vdd) v(vok) v(bod)
-tran 100u 671m 0 200u uic
+* 100 us at most, as in the threshold bench, where 200 us ran one sample into a crawl.
+tran 100u 671m 0 100u uic
 let above = v(bod) - 0.5*v(vdd)
 let time_release = -1
 let time_assert = -1

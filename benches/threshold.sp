@@ -15,7 +15,9 @@ vground vss 0 0
 
 .control
 save v(vdd) v(vok)
-tran 100u 854m 0 200u uic
+* A largest step of 200 us ran one mismatch sample at ss_cold into steps too short to finish in
+* 30 minutes, where 100 us takes under a minute.
+tran 100u 854m 0 100u uic
 
 * The falling crossing is read only after the top of the triangle, so a bounce at the release
 * can never stand for it. A corner supply below 3.45 V makes its own dip between the ramps,

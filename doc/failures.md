@@ -224,3 +224,9 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Cause: the twins in R1 are 1.21 of their segments rather than 0.61, so a segment switched in also takes out more of R1 than its share of R_th, and the bracket falls by about a tenth of what N gains.
 - Fix: the top step grew from 49.3 to 58.5 kOhm and the sizes were solved again with scripts/flag_sizing.py. Code 01111 now gives +267 mV and 10000 gives -316 mV at tt and 27 C in the sizing run, with the slope flat over the codes as before.
 
+## Threshold bench: one sample crawled with 200 us steps
+
+- Seen in `signoff run signoff/disloc.toml` once the flag was in: the `threshold` run of ss_cold sample 1 had not finished after 30 minutes, so vth_rise and hysteresis gave no value there. The other 47 samples took 30 to 45 s each.
+- Cause: with a largest step of 200 us the step control fell into a long run of short steps after the rising ramp in that sample (its first 210 ms take 7 s). The same deck with 100 us at most finished in 23 s with vth_rise_v = 3.0117 V and hysteresis_v = 107.7 mV.
+- Fix: the `threshold` and `flag` benches, which run every mismatch sample, take 100 us as their largest step.
+
