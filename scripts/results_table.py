@@ -15,6 +15,11 @@ MODEL_ROWS = {
     "vth_trimmed": (("vth_trimmed_model_0c_v", "vth_trimmed_model_85c_v"), list),
     "vth_drift": (("vth_trimmed_model_0c_v", "vth_trimmed_model_85c_v"), lambda values: [abs(values[1] - values[0]) * 1e3]),
     "model_agreement": (("vth_error_mv",), list),
+    "iq": (("iq_3v6_model_ua",), list),
+    "response": (("response_vok_rise_model_us", "response_vok_fall_model_us"), list),
+    "flag_level": (("vbo_trimmed_model_v",), list),
+    "flag_hysteresis": (("flag_hysteresis_model_v",), list),
+    "flag_response": (("response_bod_rise_model_us", "response_bod_fall_model_us"), list),
 }
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$", re.M)
 
