@@ -228,5 +228,6 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 
 - Seen in `signoff run signoff/disloc.toml` once the flag was in: the `threshold` run of ss_cold sample 1 had not finished after 30 minutes, so vth_rise and hysteresis gave no value there. The other 47 samples took 30 to 45 s each.
 - Cause: with a largest step of 200 us the step control fell into a long run of short steps after the rising ramp in that sample (its first 210 ms take 7 s). The same deck with 100 us at most finished in 23 s with vth_rise_v = 3.0117 V and hysteresis_v = 107.7 mV.
-- Fix: the `threshold` and `flag` benches, which run every mismatch sample, take 100 us as their largest step.
+- Change: the `threshold` and `flag` benches, which run every mismatch sample, take 100 us as their largest step. CI's 48 samples then all finish.
+- Status: open. In the 32-sample run of `make sweeps` (on 87fee95) ss_cold sample 20 crawled the same way with 100 us, 11 minutes of CPU before it was stopped, so the step size only moves the trap and its cause is not found. doc/sweeps.md lists that sample as failed.
 
