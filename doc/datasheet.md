@@ -1,15 +1,14 @@
 # Disloc datasheet
 
-Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 105 mV lower. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C. The macro draws 0.886 uA at 3.6 V and needs no bandgap, comparator or clock.
+Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 100 mV lower. A brown-out flag, `bod`, warns of a falling cell while the chip still runs: it is asserted below V_BO = 3.30 V and whenever `vok` is low. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C, and V_BO follows it. The macro draws 1.19 uA at 3.6 V and needs no bandgap, comparator or clock.
 
-- Rising threshold 3.00 V after trim, 2.983 V to 3.011 V over 0 to 85 C, every corner and mismatch sample run
-- Hysteresis 95 to 114 mV (mean and 3 sigma of mismatch at every corner)
-- 0.886 uA at 3.6 V, 1.39 uA at most from 0 to 4.4 V outside the output edges
-- Output held in lockout from 0.9 V up, including fast ramps and brown-outs
+- Rising threshold 3.00 V after trim, 2.979 V to 3.012 V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis 90.5 to 109.5 mV (mean and 3 sigma of mismatch at every corner)
+- Brown-out flag at V_BO = 3.30 V falling, 3.198 V to 3.364 V after trim over 0 to 85 C, with 85.7 to 103.1 mV of hysteresis
+- 1.19 uA at 3.6 V, 1.93 uA at most from 0 to 4.4 V outside the output edges
+- Outputs held in lockout from 0.9 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
-- Drawn core of 180 by 308 um, a Verilog-A model for chip-level simulation
-
-The figures in this list are those of the table under Electrical characteristics, from `signoff run signoff/crossings.toml` on commit aa73e75 with the core extracted, at the three corners of the sign-off and their mismatch samples.
+- Drawn core of 248 by 362 um, a Verilog-A model for chip-level simulation
 
 ## Pins
 
@@ -19,93 +18,112 @@ The figures in this list are those of the table under Electrical characteristics
 | vss | ground | substrate and ground |
 | trim4..trim0 | input | static trim code in two's complement, trim4 the sign, at vdd or vss levels. 00000 is the untrimmed setting, and open pins read 00000. |
 | vok | output | high (vdd) above the threshold, low (vss) in lockout. Rated load 1 pF. |
+| bod | output | high (vdd) below V_BO and whenever `vok` is low, low above V_BO plus its hysteresis. Rated load 1 pF. |
 
 ## Operation
 
 Two currents meet at one high-impedance node `d`. A supply-tracking current flows from a tap of the supply divider through R1 into a composite diode (an NMOS follower over a pnp_05v5 emitter), and a PMOS mirror copies it onto `d`. A PTAT current from a 1:8 pair of the same composite diodes over R2 pulls `d` down. The two are equal at
 
-VDD_TH = N · [V_F + ((R1 + R_th)/R2) · n_F · V_T · ln 8]
+VDD_TH = N · [V_F + ((R1 + R_th)/R2) · n_F · V_T · ln 8] + I1' · R_top · R_b2/R_bot
 
-where N is the divider ratio, R_th the divider's Thevenin resistance, V_F the composite diode's forward voltage and n_F the pnp emission coefficient. The PTAT term cancels the fall of V_F with temperature, and every resistor is res_xhigh_po, so only resistor ratios set the threshold. The buffer turns `d` into `vok` through a limited input stage and a Schmitt trigger.
+where N is the divider ratio, R_th the divider's Thevenin resistance, V_F the composite diode's forward voltage and n_F the pnp emission coefficient. The last term is the flag's sense loading the divider at its lower tap. The PTAT term cancels the fall of V_F with temperature, and every resistor is res_xhigh_po, so only resistor ratios set the threshold. The buffer turns `d` into `vok` through a limited input stage and a Schmitt trigger.
 
-When `vok` goes high a switch shorts the hysteresis segment at the top of the divider. The tap rises, `d` snaps high, and the falling threshold lies below the rising one by the segment's share of N.
+When `vok` goes high a switch shorts the hysteresis segment at the top of the divider. The tap rises, `d` snaps high, and the falling threshold lies about 100 mV below the rising one.
 
-The trim code switches segments of the top resistor in steps of about 0.61 % of the threshold, from -16 to +15 steps. Every top segment has a twin in R1, switched the other way, so that R1 + R_th and the temperature null barely move with the code.
+The trim code switches segments of the top resistor, from -16 to +15 steps. Every top segment has a twin in R1 and one in R1', switched the other way, which keep the temperature null flat over the codes and make V_BO follow the trim.
 
-Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in the buffer keeps `vok` low and clamps `d` until the mirror carries more current than a small sink set by `g`, which happens between 1.6 and 2.3 V depending on the corner, always below the lowest falling threshold. When the supply drops fast, a blocker idles the mirror and the hold engages again within about 20 us.
+Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in each decision path keeps its output low and clamps its decision node until the mirror carries more current than a small sink set by `g`, between 1.6 and 2.3 V depending on the corner, always below the lowest falling threshold. When the supply drops fast, a blocker idles the mirror and the hold engages again within about 20 us.
 
 ## Electrical characteristics
 
-Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, vok loaded with 1 pF, trim pins driven through 1 kOhm. Minimum and maximum cover the three corners of the sign-off (tt at 3.6 V and 27 C, ss with high resistors at 4.4 V and 0 C, ff with low resistors at 4.4 V and 85 C) and their mismatch samples, taken as mean minus and plus 3 sigma where the row says so. Typical is tt. The source column names the run and the view: extracted means `disloc_core` extracted from its layout, with the other blocks as schematics.
+Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, each output loaded with 1 pF, trim pins driven through 1 kOhm. Minimum and maximum cover the three corners of the sign-off (tt at 3.6 V and 27 C, ss with high resistors at 4.4 V and 0 C, ff with low resistors at 4.4 V and 85 C) and their mismatch samples, taken as mean minus and plus 3 sigma where the row says so. Typical is tt. Every figure is from the CI run named in the README's Results with `disloc_core` extracted from its layout, except where the source says otherwise.
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.891 | 2.982 | 3.077 | V | vth_rise, extracted |
-| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.983 | 3.001 | 3.011 | V | vth_trimmed, extracted |
-| hysteresis | code 00000, mean -/+ 3 sigma | 95.2 | 104.9 | 113.9 | mV | hysteresis, extracted |
-| falling threshold, untrimmed | code 00000, lowest and highest of 32 samples at each corner | 2.835 | 2.879 | 2.945 | V | longer mismatch run, extracted |
-| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 19.8 | mV | vth_drift, extracted (see the resistor note) |
-| trim step | 27 C, between neighbouring codes | 16.7 | 18.3 | 19.5 | mV | code sweep, extracted |
-| trim range | codes 10000 and 01111 at 27 C | 2.691 | | 3.259 | V | code sweep, extracted |
-| supply current | vdd 3.6 V | 0.750 | 0.886 | 1.103 | uA | iq, extracted |
-| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.128 | 1.387 | uA | iq staircase, extracted |
-| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.682 | 0.767 | 0.897 | uA | iq_above_falling, extracted |
-| response | 100 mV step across either threshold to vok at half supply | 22.9 | 31.5 | 35.7 | us | response, extracted |
-| output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 1.0e-7 | V | lockout_hold, extracted |
-| hold release | 1 ms ramp | 1.61 | 1.97 | 2.29 | V | powerup, extracted (listed figure) |
-| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.084 | uA | pin_current, extracted |
-| model error, rising threshold | code 00000, each corner | 1.59 | 1.59 | 2.38 | mV | model_agreement, extracted and model |
+| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.922 | 3.001 | 3.061 | V | vth_rise |
+| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.979 | 3.001 | 3.012 | V | vth_trimmed |
+| hysteresis | code 00000, mean -/+ 3 sigma | 90.5 | 101.3 | 109.5 | mV | hysteresis |
+| falling threshold, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 2.859 | 2.900 | 2.944 | V | threshold bench |
+| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 18.1 | mV | trim bench (see the resistor note) |
+| trim step | 27 C, between neighbouring codes | 17.2 | 18.3 | 21.1 | mV | code sweep, doc/sweeps.md |
+| trim range | codes 10000 and 01111 at 27 C | 2.677 | | 3.276 | V | code sweep, doc/sweeps.md |
+| supply current | vdd 3.6 V | 0.992 | 1.187 | 1.513 | uA | iq |
+| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.539 | 1.928 | uA | iq staircase |
+| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.830 | 0.959 | 1.173 | uA | iq_above_falling |
+| response | 100 mV step across either threshold to vok at half supply | 23.4 | 31.9 | 37.2 | us | response |
+| output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 2.5e-7 | V | lockout_hold |
+| hold release | 1 ms ramp | 1.63 | 1.99 | 2.31 | V | powerup (listed) |
+| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.084 | uA | pin_current |
+| model error, rising threshold | code 00000, each corner | 1.63 | 1.83 | 2.44 | mV | model_agreement |
 
-The rows named by the specification's limits or the project's own rows come from `signoff run signoff/crossings.toml` on commit aa73e75 (SIGNOFF PASS), at its corners tt, ss_cold and ff_hot, with 16 mismatch samples at each corner for the thresholds and 8 for the trim. Typical figures without mismatch come from the same run's `model` bench at tt, which runs the `threshold` bench on the transistors, or from the tt mean where the row is taken over samples (the trimmed threshold). The falling threshold, the trim step and the trim range come from `make sweeps` (doc/sweeps.md). On the schematic of the core the same rows read within a few millivolts (README, Results).
+## Brown-out flag
+
+`bod` comes from a second sense of the same kind as the first, at a second tap, `tap2`, lower in the same divider. The two senses share the divider and the trim segments, so V_BO follows the trim that sets the rising threshold, and a part trimmed to 3.00 V needs no trim of its own for the flag. The flag's hysteresis is a segment of the second sense's supply branch, shorted once the flag is released, and a NAND of `vok` and the flag path's output keeps `bod` asserted whenever `vok` is low.
+
+| parameter | conditions | min | typ | max | unit | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| V_BO, falling | after the trim of the rising threshold at 27 C, read at 0, 27 and 85 C, every sample | 3.198 | 3.300 | 3.364 | V | flag_level |
+| V_BO, falling, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 3.239 | 3.300 | 3.359 | V | flag bench |
+| V_BO, rising (release) | code 00000, lowest and highest of 16 samples at each corner | 3.337 | 3.392 | 3.452 | V | flag bench |
+| hysteresis of the flag | code 00000, mean -/+ 3 sigma | 85.7 | 92.0 | 103.1 | mV | flag_hysteresis |
+| hysteresis of the flag at the end codes | 10000 at 0 C and 01111 at 85 C, first sample of each corner | 75.8 | | 117.1 | mV | trim bench (listed) |
+| V_BO at the end codes | codes 10000 and 01111 at 0, 27 and 85 C, first sample of each corner | 2.897 | | 3.602 | V | trim bench (listed) |
+| response | 100 mV step across either level to `bod` at half supply | 24.2 | 33.3 | 39.2 | us | flag_response |
+| wrong states over a supply cycle | asserted from 1.2 V through lockout, released at the top, asserted below V_BO and in dips to 1.0 V | | | 0 | | flag_cycle |
+| model error, V_BO | code 00000, each corner, no mismatch | 0.47 | 0.66 | 1.65 | mV | model bench (listed) |
+
+The typical figures are those of tt without mismatch (`model` bench on the transistors). V_BO after trim is set by both senses' mismatch, because the trim moves the main sense's error into V_BO with the opposite sign. Without mismatch it lies between about 3.29 V and 3.31 V at the three corners (model bench, transistors).
+
+![power-up, brown-out and the flag](waves.png)
+
+A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us. `bod` stays asserted through the lockout, is released on the ramp above V_BO plus its hysteresis, and is asserted again at the dip with `vok`.
 
 ## Typical characteristics
 
-Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` (on the circuits of commit aa73e75), at no mismatch with the core extracted. doc/sweeps.md holds their figures.
+Curves are drawn by scripts/datasheet_plots.py from the run folders of `make sweeps` at no mismatch with the core extracted, and doc/sweeps.md holds their figures and names their commit.
 
 ![rising and falling threshold against temperature](threshold_temperature.png)
 
-The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner (00001 at tt and ff_hot, 00000 at ss_cold), on the transistors (solid) and on the model (dashed).
+The rising and falling thresholds over 0 to 85 C at tt, ss_cold and ff_hot, at code 00000 and at the code the trim procedure would pick for that corner, on the transistors (solid) and on the model (dashed). The simulator applies no temperature coefficient to the resistors, so these slopes differ from silicon's (Resistor temperature coefficient, below).
 
 ![rising threshold against trim code](threshold_codes.png)
 
-The rising threshold of every code at tt and 27 C. The model follows the transistors within 4.7 mV over the whole range.
+The rising threshold of every code at tt and 27 C.
 
 ![supply current against supply](supply_current.png)
 
-The supply current on a 2 V/s ramp from 0 V to 4.4 V and back at tt. The spikes run off the scale where `vok` and the hold switch and their loads are charged.
-
-![power-up and brown-out](waves.png)
-
-A 1 ms power-up to 3.6 V at tt, followed by a dip to 2.5 V for 100 us. `vok` rises at 3.10 V on the ramp and stays low for 105 us around the dip.
+The supply current on a 2 V/s ramp from 0 V to 4.4 V and back at tt. The spikes run off the scale where the outputs and the holds switch and their loads are charged.
 
 ## Trim procedure
 
 The threshold is trimmed once, at 27 C, with the part's own measurement.
 
 1. Drive all trim pins low (code 00000), ramp vdd from below 2.6 V to 3.45 V at about 2 V/s, and note the supply at which `vok` rises. This is the untrimmed threshold VTH0.
-2. Pick the code with `python3 -m disloc_trim codes --vth VTH0`, which lists every code's predicted threshold and picks the one nearest 3.000 V. The prediction is VTH0 · N(code)/N(00000) · (1 - p + p · S(code)/S(00000)) with N the divider ratio, S = R1 + R_th from the ladder's own resistor values, and p = 0.430 the PTAT share of the bracket. It depends only on resistor ratios, never on a fixed step in millivolts.
-3. Program the code, repeat the ramp of step 1 and record the trimmed threshold. The error before and after trim are both reported.
+2. Pick the code with `python3 -m disloc_trim codes --vth VTH0`, which lists every code's predicted threshold and V_BO and picks the code nearest 3.000 V. The prediction solves the divider with both senses' branch currents from the ladder's own resistor values, so it depends only on resistor ratios and the composite diode, never on a fixed step in millivolts.
+3. Program the code, repeat the ramp of step 1 and record the trimmed threshold. The error before and after trim are both reported. V_BO can be read on a falling ramp at 2 V/s from above 3.6 V as the supply where `bod` rises.
 
-A part whose VTH0 lies outside 2.75 V to 3.25 V still gets the end code nearest 3.000 V, with a warning. The `trim` bench runs the same procedure in simulation on every mismatch sample.
+The step is about 0.6 % of the threshold above code 00000 and 0.7 % below it (18.3 mV and 20.3 mV at tt and 27 C), and codes 10000 and 01111 give 2.677 V and 3.276 V, so every part from 2.75 V to 3.25 V reaches 3.000 V within about half a step. A part whose VTH0 lies outside that window still gets the end code nearest 3.000 V, with a warning. The `trim` bench runs the same procedure in simulation on every mismatch sample, and on two parts near the ends of the window.
 
 ## Application notes
 
-Power-up. `vok` is held low from 0.1 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` bench), except on the 100 ms ramp at tt and at ss and 0 C, where it follows vdd up to 0.65 V and 0.87 V before the hold engages. The release comes at the rising threshold plus the response time. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. These figures are from the `powerup` bench of `signoff run signoff/crossings.toml` on aa73e75 at tt, ss_cold and ff_hot, core extracted.
+Power-up. `vok` and `bod` are held in lockout from about 0.9 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` and `cycle` benches). On the 100 ms ramp at tt and at ss and 0 C `vok` follows vdd up to about 0.9 V before the hold engages. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. At sf and 0 C, right after a 10 us ramp, `bod` reads only 0.84 V at 1.2 V, above half supply (doc/design_review.rst, F5).
 
-Brown-out. A dip below the falling threshold takes `vok` low within the response time. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
+Brown-out. A dip below V_BO asserts `bod` within its response time, and a dip below the falling threshold takes `vok` low as well. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
 
-Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. The pull-down acts only on a pin that reads low, so a pin driven high by a fuse draws at most 84 nA from 0 V to the corner supply (row pin_current, `signoff run signoff/crossings.toml` on aa73e75, eleven corners, core extracted). With the first form of the buffer it drew at most 1.1 nA (run on 2f7d3ac). Why it rose has not been traced. An open pin rose to at most 0.33 V on 10 us, 1 ms and 100 ms ramps at the eleven corners of the sign-off and its crossings (a scratch deck on the switch of commit 2c66bc9, outside CI). A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
+Hysteresis over the codes. Both hysteresis loops follow the trim code. At tt the main one runs from about 111 mV at code 10000 to 87 mV at 01111, and the flag's from about 75 mV (10000, 0 C) to 119 mV (01111, 85 C) over the corners (doc/design_review.rst, F2 and F3). The specification's rows hold them at code 00000.
 
-Current near the threshold. A cell can rest for hours next to a threshold, where `d` crosses the buffer's trip slowly. The input stage limits its crossing current to about 100 nA. Once released, that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at `d`, so neither the dip of `d` when the hysteresis switch closes nor supply ripple undoes a decision. 10 mV under the rising threshold the macro draws at most 0.91 uA, and 2 to 10 mV above the falling threshold at most 0.90 uA (`iq` bench at tt, ss_cold and ff_hot). Supply ripple of 50 mV peak to peak at 1, 10, 30 and 100 kHz on a 10 V/s ramp through either threshold gives exactly one output edge (`ripple` bench at eleven corners). Both come from `signoff run signoff/crossings.toml` on aa73e75, core extracted.
+Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. A pin driven high by a fuse draws at most 0.084 uA from 0 V to the corner supply (row pin_current). A driver that pulls a low pin through its trip meets the keeper's current of up to 7 uA. A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
 
-Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature carries a slope of about 0.13 mV/K at the bracket, 0.16 mV/K at vdd, that silicon should not show (`core` bench at tt, core extracted, on 1eac466, whose core and sense followers are those of this release). The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. The temperature null was set with the per-device card's coefficients (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K²) applied by hand in the `core` bench, where the bracket's slope is then -0.006 mV/K at tt. With -2.47e-3/K the crossing current moves faster with temperature and the slope becomes about +0.1 mV/K at vdd, so a trimmed part would drift by up to about 9 mV more over 0 to 85 C. Both lie within the ±45 mV of the trimmed threshold.
+Current near a level. A cell can rest for hours next to a threshold, where the decision node crosses its buffer's trip slowly. Each input stage limits its crossing current to about 100 nA, and once released that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at its decision node. Above the falling threshold the macro draws at most 1.17 uA (iq_above_falling). Supply ripple of 50 mV peak to peak at 1, 10, 30 and 100 kHz on a 10 V/s ramp through either threshold or either level of the flag gives exactly one edge of each output (ripple_edges).
+
+Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature is not silicon's. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. Both temperature nulls were set with the per-device card's coefficients applied by hand (scripts/flag_sizing.py and the `core` bench). With them the rising threshold's slope is within ±0.04 mV/K at the three corners (core bench). A review deck with the coefficient on a copy of the card found V_BO rising by 21 mV from 0 to 85 C at tt, which the static balance that set R1' does not show, so V_BO after trim can come within a few millivolts of its 3.42 V limit at 85 C (signoff/pending, flag_drift).
 
 ## Layout
 
 ![drawn core](layout.png)
 
-`disloc_core` (the pnp array and every resistor) is drawn from the PDK's device generators by layout/disloc_core.tcl, 180 by 308 um, with its ports as metal2 pads on the bottom edge. The long resistor units share one centroid, and the pnp array puts Q1 and Q2 in the centre row with Q3's eight units around them and dummies at the edge. The other three blocks are schematics in this release.
+`disloc_core` (both senses' pnp arrays and every resistor) is drawn from the PDK's device generators by layout/disloc_core.tcl, 248 by 362 um, with its ports as metal2 pads on the bottom edge. The long resistor units share one centroid, and the pnp array puts Q1, Q2, Q1' and Q2' in the centre with the eight units each of Q3 and Q3' around them and a ring of dummies at the edge. The other blocks are schematics in this release.
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. The model's rising threshold lies within 2.4 mV of the transistors' at the three corners. Its falling threshold lies within 1.6 mV of the transistors' at the same corners, and its trimmed threshold within 1.9 mV at 0 and 85 C. The model has no low-supply hold circuit: it holds `vok` low below 2.0 V, a value inside the macro's range of hold releases, and its output switches with a 1 us time constant rather than the macro's response time.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. Its rising threshold lies within 2.5 mV of the transistors' at the three corners, its falling threshold within 1.7 mV and V_BO within 1.7 mV, and its trimmed threshold within 2.0 mV at 0 and 85 C (`model` bench). Its trim pins draw the pin input's keeper and leakage current, its supply current follows a function of the supply fitted at each corner, and each output edge has a fitted time constant. It has no low-supply hold circuit: it holds both outputs low below 2.0 V, a value inside the macro's range of hold releases.
