@@ -52,7 +52,7 @@ Every row is met with the core extracted, at tt (3.6 V, 27 C), ss_cold (ss, high
 The runs behind these figures, each with the page that records it:
 - extracted and model: `signoff run signoff/disloc.toml` in CI's fresh clone of 6a6810b (the README's CI paragraph below)
 - the core alone: `signoff run signoff/disloc_core.toml` in the same run
-- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md
+- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md, last written for aa73e75 before the flag; the run on d6f38b8 met every row it judged at its corners except vth_rise and hysteresis at ss_cold sample 1, whose threshold run crawled past 30 minutes with 200 us steps (doc/failures.md)
 - datasheet curves and a longer mismatch run: `make sweeps`, doc/sweeps.md
 
 The rows from brownout_hold on are the project's own. brownout_hold asks that fast falls to 1.2 V and 1.0 V and a return to 2.5 V leave `vok` low. ripple_edges counts edges of `vok` and `bod` other than one each way on 10 V/s ramps through each level, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz. iq_above_falling holds the supply 10, 5 and 2 mV above the falling threshold, and pin_current drives a trim pin high at any supply. flag_level is V_BO falling after the trim of the rising threshold, at 0, 27 and 85 C, and flag_cycle counts wrong states of `bod` over a power cycle with a dip to 1.0 V. signoff labels the extracted figures "on the schematic", because four of the five blocks have no layout.
