@@ -33,6 +33,9 @@ def _arguments(argv):
     measure.add_argument("--cells", nargs="+", help="netlists of the leaf cells (default circuits/CELL.spice)")
     measure.add_argument("--dir", help="work folder (default build/disloc_trim/seedN)")
     measure.add_argument("--ends", action="store_true", help="also run the parts at both ends of the untrimmed window")
+    measure.add_argument("--powerups", action="store_true", help="also run the fast power-ups that stop under the part's edges")
+    measure.add_argument("--temp", type=float, default=procedure.TRIM_TEMP, help="temperature of the fast power-ups, C (0, 27 or 85)")
+    bench.add_argument("--powerup-seeds", type=int, default=0, help="run the fast power-ups on the samples up to this seed, at the corner's temperature")
 
     table.add_argument("--vth", type=float, help="untrimmed rising threshold, V")
     return parser.parse_args(argv)
@@ -77,6 +80,23 @@ def _signoff_setup(options):
                            _cells(_file(values["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST")), _top(options.top), read_ladder(core), core)
 
 
+def _signoff_seed():
+    text = os.environ.get("SIGNOFF_SEED", "1")
+    if not text.isdigit():
+        raise TrimError(f"SIGNOFF_SEED {text!r} is not a seed")
+    return int(text)
+
+
+def _signoff_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if not text:
+        raise TrimError("SIGNOFF_TEMP is not set; the bench subcommand runs under signoff sim")
+    try:
+        return float(text)
+    except ValueError:
+        raise TrimError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+
+
 def _own_setup(options):
     if options.seed < 1:
         raise TrimError(f"seed {options.seed} is not 1 or more")
@@ -117,8 +137,13 @@ def main(argv=None):
 
         # The listed codes and the end parts are cases of the design, not of a sample, so under
         # signoff they run on the first seed of each corner only.
-        first = options.command != "bench" or os.environ.get("SIGNOFF_SEED", "1") == "1"
-        result = procedure.run(setup, listed=first)
+        seed = _signoff_seed() if options.command == "bench" else options.seed
+        first = options.command != "bench" or seed == 1
+        if options.command == "bench":
+            temp = _signoff_temperature() if seed <= options.powerup_seeds else None
+        else:
+            temp = options.temp if options.powerups else None
+        result = procedure.run(setup, listed=first, powerup_temp=temp)
         ends = procedure.end_parts(setup, result) if (options.command == "bench" and first) or getattr(options, "ends", False) else {}
     except TrimError as error:
         print(f"disloc-trim: {error}", file=sys.stderr)

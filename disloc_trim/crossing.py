@@ -56,3 +56,16 @@ def crossing(time, vdd, output, after=0.0, rises=True, name="vok"):
             return vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1])
     direction = "rose" if rises else "fell"
     raise WindowMissed(f"{name} never {direction} through vdd/2 up to the window's end at {vdd[-1]:.4f} V", early=False)
+
+
+def highest(time, vdd, values, start, until, name="vok"):
+    """Highest of values from the first instant at which vdd reaches start up to the end, which
+    must come at until or later."""
+    if not len(time) == len(vdd) == len(values):
+        raise TrimError(f"time, vdd and {name} differ in length")
+    if not time or time[-1] < until:
+        raise TrimError(f"the waveform ends before {until:g} s")
+    first = next((index for index, supply in enumerate(vdd) if supply >= start), None)
+    if first is None:
+        raise TrimError(f"the supply never reached {start:g} V, so {name} has no window")
+    return max(values[first:])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import prediction, spice
 from .codes import CODES, UNTRIMMED, pattern, pick_code, spread
-from .crossing import crossing
+from .crossing import crossing, highest
 from .errors import TrimError, WindowMissed
 
 TARGET = 3.000  # V
@@ -35,6 +35,12 @@ ABOVE_PREDICTION = 0.06  # V
 OVERLAP = 0.02  # V, kept of a missed window when the search moves on
 FLAG_HYSTERESIS = 0.10  # V, release over V_BO, where the release's window is centred
 
+# Fast power-ups that stop under the part's own rising threshold, and under its flag's release,
+# where vok must stay low and bod asserted. Each is read from 1.2 V up to 1 ms after the ramp.
+POWERUP_RISES = {"vok": (("10us", 10e-6), ("100us", 100e-6)), "bod": (("10us", 10e-6),)}  # s, from 0 V to the level
+POWERUP_MARGINS = (("20mv", 0.020), ("50mv", 0.050))  # V under the edge
+POWERUP_FROM = 1.2  # V
+
 # Parts at both ends of the untrimmed window, made by an offset on r2t of the main sense. The
 # offsets put the untrimmed rising threshold near 2.77 V and 3.23 V at tt without mismatch.
 END_PARTS = (("low_end", 9.10e-3), ("high_end", -9.15e-3))  # V
@@ -64,6 +70,7 @@ class Result:
     listed_predicted: dict  # label: (rising, V_BO) at TRIM_TEMP
     release: float = None  # V, flag release at the chosen code and TRIM_TEMP
     releases: dict = dataclasses.field(default_factory=dict)  # (label, temperature): V, at the listed codes
+    powerups: dict = dataclasses.field(default_factory=dict)  # name: V, highest vok or drop of bod under vdd
 
     def figures(self):
         """(name, text) pairs in the order they are printed."""
@@ -80,6 +87,11 @@ class Result:
         rows.append(("vbo_drift_mv", f"{spread(self.vbo_trimmed.values()) * 1e3:.3f}"))
         if self.release is not None:
             rows.append(("flag_hysteresis_v", f"{self.release - self.vbo_trimmed[TRIM_TEMP]:.6f}"))
+        for output in ("vok", "bod"):
+            levels = {name: level for name, level in self.powerups.items() if name.startswith(f"powerup_{output}_")}
+            if levels:
+                rows.append((f"powerup_{output}_max_v", f"{max(levels.values()):.6f}"))
+                rows += [(f"{name}_v", f"{level:.6f}") for name, level in levels.items()]
         for label, _ in LISTED_CODES:
             if label not in self.listed_predicted:
                 continue
@@ -174,9 +186,12 @@ def thresholds(setup, stem, requests):
         requests = again
 
 
-def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None):
+def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None, powerup_temp=None):
     """The whole procedure on one part. Without listed, only the untrimmed edges and the checks at
-    the chosen code are run. A known vbo_untrimmed is taken as it is."""
+    the chosen code are run. A known vbo_untrimmed is taken as it is. With powerup_temp, one of
+    TEMPERATURES, the fast power-ups run at the chosen code and that temperature."""
+    if powerup_temp is not None and powerup_temp not in TEMPERATURES:
+        raise TrimError(f"the power-ups run at one of {', '.join(f'{temp:g}' for temp in TEMPERATURES)} C, not {powerup_temp:g} C")
     warn = warn or (lambda text: print(f"disloc-trim: {text}", file=sys.stderr))
     ratios, falls = code_ratios(setup.ladder), vbo_ratios(setup.ladder)
 
@@ -201,8 +216,11 @@ def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None):
     requests = [(f"trimmed_{temp:g}c", code, temp, window(predicted)) for temp in TEMPERATURES]
     requests += [(f"vbo_trimmed_{temp:g}c", code, temp, window(vbo_predicted), "fall") for temp in TEMPERATURES]
     listed_predicted = {}
+    release_temps = {TRIM_TEMP} if listed else set()
+    if powerup_temp is not None:
+        release_temps.add(powerup_temp)
+    requests += [(f"release_{temp:g}c", code, temp, window(vbo_predicted + FLAG_HYSTERESIS), "release") for temp in sorted(release_temps)]
     if listed:
-        requests.append(("release_27c", code, TRIM_TEMP, window(vbo_predicted + FLAG_HYSTERESIS), "release"))
         for label, one in LISTED_CODES:
             listed_predicted[label] = (vth_untrimmed * ratios[one], vbo_untrimmed * falls[one])
             requests += [(f"code_{label}_{temp:g}c", one, temp, window(listed_predicted[label][0])) for temp in TEMPERATURES]
@@ -218,11 +236,29 @@ def run(setup, target=TARGET, warn=None, listed=True, vbo_untrimmed=None):
     def by_temperature(prefix):
         return {temp: found[f"{prefix}_{temp:g}c"] for temp in TEMPERATURES}
 
-    return Result(vth_untrimmed, vbo_untrimmed, code, predicted, reachable, by_temperature("trimmed"), by_temperature("vbo_trimmed"),
-                  {label: by_temperature(f"code_{label}") for label in listed_predicted},
-                  {label: by_temperature(f"vbo_code_{label}") for label in listed_predicted}, listed_predicted,
-                  found.get("release_27c"),
-                  {(label, temp): found[f"release_{label}_{temp:g}c"] for label, temp in (("p15", 85.0), ("m16", 0.0)) if listed})
+    result = Result(vth_untrimmed, vbo_untrimmed, code, predicted, reachable, by_temperature("trimmed"), by_temperature("vbo_trimmed"),
+                    {label: by_temperature(f"code_{label}") for label in listed_predicted},
+                    {label: by_temperature(f"vbo_code_{label}") for label in listed_predicted}, listed_predicted,
+                    found.get("release_27c") if listed else None,
+                    {(label, temp): found[f"release_{label}_{temp:g}c"] for label, temp in (("p15", 85.0), ("m16", 0.0)) if listed})
+    if powerup_temp is not None:
+        result.powerups = powerups(setup, code, powerup_temp, result.trimmed[powerup_temp], found[f"release_{powerup_temp:g}c"])
+    return result
+
+
+def powerups(setup, code, temp, rising, release):
+    """Highest vok on the power-ups under the rising threshold, and highest drop of bod under vdd
+    on those under the flag's release, from POWERUP_FROM up. Returns {name: V}."""
+    ramps = [(output, spice.PowerUp(f"powerup_{output}_{rise_label}_{margin_label}", code, temp, edge - margin, rise))
+             for output, edge in (("vok", rising), ("bod", release))
+             for rise_label, rise in POWERUP_RISES[output] for margin_label, margin in POWERUP_MARGINS]
+    waves = spice.run(setup.folder, "trim_powerups", spice.netlist(setup.header, setup.cells, setup.top), [one for _, one in ramps])
+    levels = {}
+    for output, one in ramps:
+        time, vdd, vok, bod = waves[one.name]
+        values = vok if output == "vok" else [supply - level for supply, level in zip(vdd, bod)]
+        levels[one.name] = highest(time, vdd, values, POWERUP_FROM, one.end_time, name=output)
+    return levels
 
 
 def end_parts(setup, result, warn=None):

@@ -22,6 +22,8 @@ FALL_SECONDS = 1e-3  # from the top down to the start of a window
 RAMP_RATE = 2.0  # V/s inside a window, slow enough for under 1 mV of lag
 MAX_STEP = 100e-6  # s, 0.2 mV of supply at the window's rate
 ABOVE_RELEASE = 0.30  # V, top of a fall over the start of its window, past the flag's release
+POWERUP_HOLD_SECONDS = 1e-3  # at the level a power-up stops at
+POWERUP_MAX_STEP = 0.5e-6  # s
 
 INIT_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 TOP_PORTS = ("vdd", "vss", "trim4", "trim3", "trim2", "trim1", "trim0", "vok", "bod")
@@ -47,6 +49,12 @@ class Measurement:
     start: float
     stop: float
     release: bool = False
+
+    max_step = MAX_STEP
+
+    @property
+    def kind(self):
+        return "RELEASE" if self.release else "FALL" if self.falling else "RISE"
 
     @property
     def falling(self):
@@ -82,6 +90,27 @@ class Measurement:
         if self.falling:
             points += [RISE_SECONDS + HOLD_SECONDS, self.top, self.window_begins, self.start]
         return points + [self.end_time, self.stop]
+
+
+@dataclasses.dataclass(frozen=True)
+class PowerUp:
+    """A ramp from 0 V to level in rise seconds, then held there."""
+
+    name: str
+    code: int
+    temp: float
+    level: float
+    rise: float
+
+    max_step = POWERUP_MAX_STEP
+    kind = "POWER-UP"
+
+    @property
+    def end_time(self):
+        return self.rise + POWERUP_HOLD_SECONDS
+
+    def ramp(self):
+        return [0, 0, self.rise, self.level, self.end_time, self.level]
 
 
 def _number(value):
@@ -126,14 +155,13 @@ def control(measurements):
     # there is degenerate, and ngspice has been seen to settle on a spurious one with mA flowing.
     lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(SIGNALS)}"]
     for one in measurements:
-        kind = "RELEASE" if one.release else "FALL" if one.falling else "RISE"
         lines += [
             "",
-            f"* {one.name.upper()}, {kind} AT CODE {pattern(one.code)} AND {one.temp:g} C",
+            f"* {one.name.upper()}, {one.kind} AT CODE {pattern(one.code)} AND {one.temp:g} C",
             *(f"alter vlevel{bit} dc={level}" for bit, level in zip((4, 3, 2, 1, 0), bits(one.code))),
             f"option temp={one.temp:g}",
             f"alter @vsup[pwl] = [ {' '.join(map(_number, one.ramp()))} ]",
-            f"tran {_number(MAX_STEP)} {_number(one.end_time)} 0 {_number(MAX_STEP)} uic",
+            f"tran {_number(one.max_step)} {_number(one.end_time)} 0 {_number(one.max_step)} uic",
             f"wrdata {one.name}.txt {' '.join(f'v({signal})' for signal in SIGNALS)}",
             "destroy all",
         ]

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/trim"
 SMALL = CASES / "ladder_small.spice"
 LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer", "disloc_flag")
+POWERUP_CASES = {"vok": ["10us_20mv", "10us_50mv", "100us_20mv", "100us_50mv"], "bod": ["10us_20mv", "10us_50mv"]}
+POWERUP_FIGURES = [name for output, cases in POWERUP_CASES.items() for name in (f"powerup_{output}_max_v", *(f"powerup_{output}_{case}_v" for case in cases))]
 FIGURES = ["vth_untrimmed_v", "error_before_mv", "trim_code", "error_after_mv", *["vth_trimmed_v"] * 3, "drift_mv",
            "vbo_untrimmed_v", *["vbo_trimmed_v"] * 3, "vbo_drift_mv", "flag_hysteresis_v",
            *["vth_code_m16_v"] * 3, "drift_code_m16_mv", "prediction_error_m16_mv", *["vbo_code_m16_v"] * 3, "vbo_prediction_error_m16_mv",
@@ -54,6 +56,7 @@ def signoff(tmp_path):
         "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
         "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
         "SIGNOFF_DIR": str(tmp_path / "work"),
+        "SIGNOFF_TEMP": "27",
     }
 
 
@@ -112,6 +115,50 @@ def test_bench_prints_the_figures(signoff, vth0, vbo0, tempco, jump):
         if wanted is not None:
             assert value == pytest.approx(wanted, abs=2e-6 if name.endswith("_v") else 2e-3), name
     assert (Path(signoff["SIGNOFF_DIR"]) / "trim_checks_wide.sp").exists() == bool(jump)
+
+
+@pytest.mark.parametrize("seed, runs", [("1", True), ("8", True), ("9", False)])
+def test_power_ups_run_up_to_the_given_seed(signoff, seed, runs):
+    done = bench(signoff | {"SIGNOFF_SEED": seed}, "--powerup-seeds", "8")
+    assert done.returncode == 0, done.stderr
+    names = [name for name, _ in figures(done.stdout)]
+    assert all(name in names for name in POWERUP_FIGURES) == runs
+    assert any(name in names for name in POWERUP_FIGURES) == runs
+    assert (Path(signoff["SIGNOFF_DIR"]) / "trim_powerups.sp").is_file() == runs
+
+
+@pytest.mark.parametrize("temp", [27, 85, 0])
+def test_power_ups_that_release_are_reported(signoff, temp):
+    # The fake's edges come 30 mV early on a power-up, so the ramps that stop 20 mV short of the
+    # measured edges release, and those that stop 50 mV short do not.
+    done = bench(signoff | {"SIGNOFF_SEED": "2", "SIGNOFF_TEMP": str(temp), "FAKE_VTH0": "2.95", "FAKE_VBO0": "3.3", "FAKE_TEMPCO": "-2e-4",
+                            "FAKE_VBO_TEMPCO": "3e-4", "FAKE_EARLY": "0.03", "FAKE_FLAG_EARLY": "0.03"}, "--powerup-seeds", "2")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert [name for name, _ in found] == SAMPLE_FIGURES + POWERUP_FIGURES
+    values = dict(found)
+    code = int(values["trim_code"])
+    rising = fake_threshold(2.95, code, temp, tempco=-2e-4)
+    release = fake_vbo(3.3, code, temp, tempco=3e-4) + 0.1
+    for output, edge in (("vok", rising), ("bod", release)):
+        for case in POWERUP_CASES[output]:
+            wanted = edge - 0.02 if case.endswith("_20mv") else 0.0
+            assert values[f"powerup_{output}_{case}_v"] == pytest.approx(wanted, abs=1e-5), case
+        assert values[f"powerup_{output}_max_v"] == pytest.approx(edge - 0.02, abs=1e-5)
+
+
+def test_power_ups_stop_under_the_measured_edges(signoff):
+    done = bench(signoff | {"SIGNOFF_SEED": "2", "FAKE_VTH0": "2.95", "FAKE_VBO0": "3.3"}, "--powerup-seeds", "2")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    rising = [value for name, value in values if name == "vth_trimmed_v"][1]
+    release = fake_vbo(3.3, int(dict(values)["trim_code"]), 27) + 0.1
+    deck = (Path(signoff["SIGNOFF_DIR"]) / "trim_powerups.sp").read_text()
+    ramps = [[float(word) for word in text.split()] for text in re.findall(r"(?m)^alter @vsup\[pwl\] = \[ (.*) \]$", deck)]
+    assert [ramp[:3] for ramp in ramps] == [[0, 0, rise] for rise in (10e-6, 10e-6, 100e-6, 100e-6, 10e-6, 10e-6)]
+    tops = [rising - 0.02, rising - 0.05] * 2 + [release - 0.02, release - 0.05]
+    assert [ramp[3] for ramp in ramps] == pytest.approx(tops, abs=1e-6)
+    assert all(ramp[4] == pytest.approx(ramp[2] + 1e-3) and ramp[5] == ramp[3] for ramp in ramps)
 
 
 def test_bench_decks_include_header_cells_and_top(signoff):
@@ -212,9 +259,13 @@ def test_bench_needs_signoff():
     ("SIGNOFF_NETLIST", "/nonexistent/cells.spice", "SIGNOFF_NETLIST /nonexistent/cells.spice does not exist"),
     ("SIGNOFF_DIR", "/nonexistent", "SIGNOFF_DIR /nonexistent is not a folder"),
     ("SIGNOFF_NETLIST", "", "SIGNOFF_NETLIST is not set"),
+    ("SIGNOFF_TEMP", "", "SIGNOFF_TEMP is not set"),
+    ("SIGNOFF_TEMP", "warm", "SIGNOFF_TEMP 'warm' is not a temperature"),
+    ("SIGNOFF_TEMP", "50", "the power-ups run at one of 0, 27, 85 C, not 50 C"),
+    ("SIGNOFF_SEED", "one", "SIGNOFF_SEED 'one' is not a seed"),
 ])
 def test_bad_environment_is_refused(signoff, name, value, message):
-    done = bench(signoff | {name: value})
+    done = bench(signoff | {name: value}, "--powerup-seeds", "8")
     assert done.returncode != 0
     assert message in done.stderr
 

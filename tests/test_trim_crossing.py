@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from disloc_trim.crossing import crossing, read_waveform
+from disloc_trim.crossing import crossing, highest, read_waveform
 from disloc_trim.errors import TrimError, WindowMissed
 
 RATE = 2.0  # V/s
@@ -142,3 +142,44 @@ def test_garbled_waveform_is_refused(tmp_path, text, message):
 def test_missing_waveform_is_refused(tmp_path):
     with pytest.raises(TrimError, match="wrote no waveform"):
         read_waveform(Path(tmp_path / "absent.txt"))
+
+
+def power_up(rise, level, output, hold=1e-3, step=1e-6):
+    count = int(round((rise + hold) / step)) + 1
+    time = [index * step for index in range(count)]
+    vdd = [level * min(1.0, instant / rise) for instant in time]
+    return time, vdd, [output(instant, supply) for instant, supply in zip(time, vdd)]
+
+
+def test_highest_output_after_the_start():
+    time, vdd, vok = power_up(10e-6, 2.98, lambda instant, supply: supply if 80e-6 <= instant < 120e-6 else 0.0)
+    assert highest(time, vdd, vok, 1.2, 1.01e-3) == pytest.approx(2.98)
+
+
+def test_highest_ignores_what_comes_before_the_start():
+    time, vdd, vok = power_up(10e-6, 2.98, lambda instant, supply: 0.9 if supply < 1.0 else 0.05 * supply)
+    assert highest(time, vdd, vok, 1.2, 1.01e-3) == pytest.approx(0.05 * 2.98)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_highest_whatever_the_order(first, second):
+    time, vdd, vok = power_up(10e-6, 2.9, lambda instant, supply: first if 0.2e-3 <= instant < 0.3e-3 else second if 0.6e-3 <= instant < 0.7e-3 else 0.0)
+    assert highest(time, vdd, vok, 1.2, 1.01e-3) == pytest.approx(0.3)
+
+
+def test_highest_needs_the_start_level():
+    time, vdd, vok = power_up(10e-6, 1.1, lambda instant, supply: 0.0)
+    with pytest.raises(TrimError, match="the supply never reached 1.2 V, so vok has no window"):
+        highest(time, vdd, vok, 1.2, 1.01e-3)
+
+
+def test_highest_needs_the_whole_hold():
+    time, vdd, vok = power_up(10e-6, 2.9, lambda instant, supply: 0.0, hold=0.5e-3)
+    with pytest.raises(TrimError, match="the waveform ends before 0.00101 s"):
+        highest(time, vdd, vok, 1.2, 1.01e-3)
+
+
+def test_highest_refuses_unequal_lengths():
+    time, vdd, vok = power_up(10e-6, 2.9, lambda instant, supply: 0.0)
+    with pytest.raises(TrimError, match="time, vdd and bod differ in length"):
+        highest(time, vdd, vok[:-1], 1.2, 1.01e-3, name="bod")

@@ -43,9 +43,13 @@ def share(vdd, edge):
 
 
 def waveform(mode, code, temp, shift, ramp, step, stop):
-    """Rows of vdd, vok and bod with both hystereses, from 0 V up."""
+    """Rows of vdd, vok and bod with both hystereses, from 0 V up. A ramp that reaches its top
+    within 1 ms is a power-up, on which the edges come FAKE_EARLY and FAKE_FLAG_EARLY lower."""
     edge, fall = rising(code, temp, shift), vbo(code, temp)
     lockout_edge, release = edge - number("FAKE_HYSTERESIS", "0.1"), fall + number("FAKE_FLAG_HYSTERESIS", "0.1")
+    if len(ramp) == 6 and ramp[2] < 1e-3:
+        edge -= number("FAKE_EARLY", "0")
+        release -= number("FAKE_FLAG_EARLY", "0")
     released, cleared = False, False
     rows = []
     for index in range(int(round(stop / step)) + 1):
