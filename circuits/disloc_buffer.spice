@@ -14,9 +14,10 @@ xhip hold share vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=
 xhin hold share vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CLAMPS
-* d is clamped to a diode's level, not to vss, so MN3 does not drag r2t down while held
+* d is clamped two diodes up, clear of the sense's floor
 xclamp d hold clamp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 1 um long, picoamps at 85 C
-xclampd clamp clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xclampd clamp clamp clamp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xclampe clamp2 clamp2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xhy y hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; beats xs1p and xs2p at 1 V
 
 * INPUT STAGE

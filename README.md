@@ -4,7 +4,7 @@ Disloc is an under-voltage lockout hard macro on SKY130 for a wearable chip powe
 
 Each output is decided by a current comparison at one high-impedance node. A PTAT current from a 1:8 pair of pnp_05v5 composite diodes over R2 is compared with a supply-tracking current from a divider tap through R1. Each composite diode is an NMOS follower in its own isolated p-well over a pnp emitter, because the kit's vertical pnp has its collector in the substrate. The flag has its own sense of the same kind at a second tap, `tap2`, lower in the same divider, so it needs no reference of its own, and the trim that sets the rising threshold also sets V_BO. Each branch current loads the divider, and that load moves with the trim, so both loads are part of the design: the twins of the top segments in R1 and in R1' are sized with both senses in place, both temperature nulls include them, and the trim procedure predicts each code with them.
 
-Below about 1.3 V the sense currents are picoamps, so a low-supply hold in each decision path keeps its output in lockout. The hold compares a copy of the mirror current with a sink whose gates sit on the sense's `g`, and lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V. A source resistor in each path's first stage gives it hysteresis at its decision node once released, so neither the dip of that node when the hysteresis switch closes nor supply ripple can undo a decision. The macro draws about 1.2 uA at 3.6 V.
+Below about 1.3 V the sense currents are picoamps, so a low-supply hold in each decision path keeps its output in lockout. The hold compares a copy of the mirror current with a sink whose gates sit on the sense's `g`, and lets go only once the mirror carries more than the sink, between 1.6 and 2.3 V. Above that, a floor in each sense keeps the decision node over the PTAT branch in lockout, so that branch carries its own current while the mirror settles, and a fast power-up that stops under a threshold leaves the output in lockout. A source resistor in each path's first stage gives it hysteresis at its decision node once released, so neither the dip of that node when the hysteresis switch closes nor supply ripple can undo a decision. The macro draws about 1.2 uA at 3.6 V.
 
 ## Results
 
@@ -79,9 +79,9 @@ Open items, with their reasons, are in signoff/pending: the drift of the thresho
 | cell | file | holds |
 | --- | --- | --- |
 | disloc_core | circuits/disloc_core.spice (written by scripts/core_units.py), layout/disloc_core.tcl | both senses' pnp units (1:1:8 W3p40L3p40 each), the divider with its trim and hysteresis segments and `tap2`, R1 and R1' with their twins, the flag's hysteresis segment, R2 and R2', drawn |
-| disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their p-well and deep n-well junctions, the PMOS mirror MP1 and MP2 (five 5/20 in series each), the copy of I2 on `share` and the blocker on the mirror node; one instance for each output |
+| disloc_sense | circuits/disloc_sense.spice | MN1 to MN3 (40/20, bulk on source) with their p-well and deep n-well junctions, the PMOS mirror MP1 and MP2 (five 5/20 in series each), the copy of I2 on `share`, the blocker on the mirror node and the floor on `d`; one instance for each output |
 | disloc_switch | circuits/disloc_switch.spice | PMOS switches across the top segments, the twins in R1 and R1' and the two hysteresis segments, and one pin input subcircuit for each trim pin |
-| disloc_buffer | circuits/disloc_buffer.spice | the decision path: low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage with a source resistor switched by the state, Schmitt second stage, `lock` and output drivers, 44 devices; one instance for each output |
+| disloc_buffer | circuits/disloc_buffer.spice | the decision path: low-supply hold (share against a sink on `g`) with its clamps, current-limited input stage with a source resistor switched by the state, Schmitt second stage, `lock` and output drivers, 45 devices; one instance for each output |
 | disloc_flag | circuits/disloc_flag.spice | the NAND that asserts `bod` while either path is in lockout |
 | disloc | circuits/disloc.spice | the top, wiring the leaves, with estimated wire loads between them |
 

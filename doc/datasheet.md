@@ -32,7 +32,7 @@ When `vok` goes high a switch shorts the hysteresis segment at the top of the di
 
 The trim code switches segments of the top resistor, from -16 to +15 steps. Every top segment has a twin in R1 and one in R1', switched the other way, which keep the temperature null flat over the codes and make V_BO follow the trim.
 
-Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in each decision path keeps its output low and clamps its decision node until the mirror carries more current than a small sink set by `g`, between 1.6 and 2.3 V depending on the corner, always below the lowest falling threshold. When the supply drops fast, a blocker idles the mirror and the hold engages again within about 20 us.
+Below about 1.3 V the sense currents are picoamps and `d` is undefined. A low-supply hold in each decision path keeps its output low and clamps its decision node until the mirror carries more current than a small sink set by `g`, between 1.6 and 2.3 V depending on the corner, always below the lowest falling threshold. When the supply drops fast, a blocker idles the mirror and the hold engages again within about 20 us. Once vdd is about a volt above `g`, a floor keeps `d` over the PTAT branch's node in lockout, so that branch carries its own current while the mirror is still settling after a fast power-up.
 
 ## Electrical characteristics
 
@@ -106,7 +106,7 @@ The step is about 0.6 % of the threshold above code 00000 and 0.7 % below it (18
 
 ## Application notes
 
-Power-up. `vok` and `bod` are held in lockout from about 0.9 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` and `cycle` benches). On the 100 ms ramp at tt and at ss and 0 C `vok` follows vdd up to about 0.9 V before the hold engages. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. At sf and 0 C, right after a 10 us ramp, `bod` reads only 0.84 V at 1.2 V, above half supply (doc/design_review.rst, F5).
+Power-up. `vok` and `bod` are held in lockout from about 0.9 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` and `cycle` benches). On the 100 ms ramp at tt and at ss and 0 C `vok` follows vdd up to about 0.9 V before the hold engages. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. A power-up in 10 us or 100 us that stops 20 mV or 50 mV under the trimmed rising threshold leaves `vok` low, and one in 10 us that stops as far under the flag's release leaves `bod` asserted (fast_powerup_hold and flag_fast_powerup). At sf and 0 C, right after a 10 us ramp, `bod` reads only 0.84 V at 1.2 V, above half supply (doc/design_review.rst, F5).
 
 Brown-out. A dip below V_BO asserts `bod` within its response time, and a dip below the falling threshold takes `vok` low as well. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
 

@@ -231,3 +231,17 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Change: the `threshold` and `flag` benches, which run every mismatch sample, take 100 us as their largest step. CI's 48 samples then all finish.
 - Status: open. In the 32-sample run of `make sweeps` (on 87fee95) ss_cold sample 20 crawled the same way with 100 us, 11 minutes of CPU before it was stopped, so the step size only moves the trap and its cause is not found. doc/sweeps.md lists that sample as failed.
 
+
+## Fast power-up that stops under the rising threshold released vok
+
+- Seen with a supply ramped from 0 V in 10 us to a level under the part's own rising threshold and held there, which no bench did before. At tt without mismatch a ramp to 2.960 V, 41 mV under the threshold, released `vok` 88 us after the start, and the release held because the falling threshold lies under the supply. Ramps of 30 and 100 us did the same, and the flag path released `bod` on a 10 us ramp to 20 mV under its release at tt and ss_cold. A 10 us fall from 3.6 V or 4.4 V to 1.0 V, 30 us there and a 10 us rise to 20 mV under the threshold brought `vok` back high (2.93 V) at sf and 0 C. The `trim` bench's power-ups (seed 3, tt, trimmed to 00001, core extracted) released `vok` at 2.972 V on the 10 us and 100 us ramps that stop 20 mV under 2.9919 V.
+- Cause: in lockout `d` rests on `r2t`, so MN3 leaves saturation and the PTAT branch carries only what the mirror delivers. After a fast ramp the mirror's gate slews for about 40 us after `g` has settled, MN3 carries almost nothing and `r2t` sags from 0.62 to 0.50 V. When the mirror arrives, `r2t` recovers and lifts `g` through MN3's gate capacitance, whose bulk is on its source, by about 20 mV. The replica's current grows exponentially with `g`, the lagging mirror passes the excess on, and `d` rises to the first stage's trip (2.0 V at 90 us). The hold's clamp at one diode (0.48 V) starved MN3 the same way while held. The hold's sink stacks, whose gates are on `g`, add a few millivolts as `share` swings at the hold's release: with an ideal copy of `g` on their gates `g` still overshot by 25 mV.
+- Fix: a floor in the sense, a 10/0.5 NMOS from vdd with its gate on `g` and its source on `d`, in MN3's well, holds `d` above `r2t` in lockout, so MN3 stays saturated and the PTAT branch carries its own current whatever the mirror does. A PMOS whose gate is on `g` feeds the floor, so it is off while vdd is within about a volt of `g`. The hold's clamp moved to two diodes, above the floor.
+- Attempts on the way. The floor fed from vdd directly, with the two-diode clamp and a PMOS on `share` holding the first stage's output high while held, met every case above, but on the 100 ms power-up at sf and 85 C `vok` rose at 1.5 V: at low supply the floor's current is tiny, so it lifts `d` 0.2 V over `r2t`, where the first stage trips once the hold lets go. The floor with its PMOS and the one-diode clamp released `vok` at sf and 0 C on ramps to 5 and 20 mV under the threshold, because the floor and the clamp fight while the hold is engaged and MN3 is starved again at the release.
+- Result, from probe decks under `signoff sim` on the circuits of this change: at tt, ss_cold, ff_hot and at sf and fs at 0 and 85 C (no mismatch), 10, 30 and 100 us ramps to 5, 20 and 50 mV under the rising threshold keep `vok` under 5 uV, and `d` stays at or under 1.63 V at 20 and 50 mV under. Ramps to 20 and 50 mV under the flag's release keep `bod` asserted at tt, ss_cold and ff_hot, and the dip above keeps `vok` low at sf and 0 C. The 100 ms power-up at sf, fs and 0 and 85 C holds `vok` as before, On a 30 V/s ramp at tt the supply current is within 10 nA of the earlier circuit's up to 2.0 V and 0.07 to 0.15 uA above it from 2.2 V to the threshold, where the floors feed both PTAT branches. The rows fast_powerup_hold and flag_fast_powerup hold the power-ups with mismatch at three corners.
+
+## V_BO after trim over its limit on a new set of samples
+
+- Seen in `signoff run signoff/disloc.toml` once the sense's floor was in (core extracted): flag_level read 3.4345 V at ss_cold sample 1, 3.418 V at ff_hot and 3.415 V at tt for the same sample, against 3.42 V. No other row moved out of its limits.
+- Cause: ngspice draws the mismatch of each device in netlist order, so the floor's two devices and the clamp's second diode changed every sample's draws. The flag bench at ss_cold gives the same two samples with the floor cut and its devices kept, and V_BO without mismatch is 3.2997 V with and without the floor, so the circuit change moves no V_BO. On the new samples V_BO after trim spreads with a sigma of 37 to 42 mV at the three corners, where the plan's budget took about 28 mV, so the row's ±120 mV is about 3 sigma. Sample 1 has its main sense 2.3 sigma low, which the trim moves into V_BO, and its flag sense 1.7 sigma high, and passes it.
+- Status: open, listed in signoff/pending. The draws that the row met before were a narrower set of the same spread. A fix lies in the flag sense's matching or in the budget, not in the fast power-up.
