@@ -2,7 +2,7 @@ CONFIG := signoff/disloc.toml
 PYTHON ?= python3
 CROSSINGS_JOBS ?= 2
 
-.PHONY: typical test pytest signoff crossings sweeps datasheet-plots layout netlists model layout-png clean
+.PHONY: typical test pytest signoff crossings sweeps datasheet-plots layout netlists model model-defaults layout-png clean
 
 # Thresholds, hysteresis and quiescent current at the typical corner, extracted core, no mismatch
 typical: netlists model
@@ -73,6 +73,14 @@ netlists: layout
 # Verilog-A model
 model:
 	mkdir -p build/model
+	openvaf model/disloc.va -o build/model/disloc.osdi
+
+# Defaults of the Verilog-A model, from the model bench's fit at tt
+MODEL_TT := build/signoff/disloc.sim.model/spec/model/tt
+
+model-defaults: netlists model
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) scripts/model_defaults.py $(MODEL_TT)/model.params model/disloc.va
 	openvaf model/disloc.va -o build/model/disloc.osdi
 
 layout-png: layout

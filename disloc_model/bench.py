@@ -27,6 +27,8 @@ THRESHOLD = "benches/threshold.sp"
 FLAG_BENCH = "benches/flag.sp"
 CODE_FILE = "$ROOT/benches/code00000.sp"
 CONTROL = ".control"
+DEFAULTS_CORNER = "tt"  # the card that model/disloc.va carries as its defaults
+DEFAULTS_CODES = (-16, 0, 15)
 
 
 def run(folder, stem, body, names):
@@ -298,8 +300,8 @@ def pin_points(folder, stem, header, cells, top):
     return [(pin, current) for time, pin, current in read_table(table, 3) if time >= 5e-3]
 
 
-def model_top(folder, card):
-    path = Path(folder) / "model_top.spice"
+def model_top(folder, card, name="model_top.spice"):
+    path = Path(folder) / name
     path.write_text("\n".join([card, ".subckt disloc vdd vss trim4 trim3 trim2 trim1 trim0 vok bod",
                                "ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel", ".ends disloc", ""]))
     return path
@@ -426,6 +428,22 @@ def main(argv=None):
                                            names)["vth_rise_v"]
             trimmed[label, "flag"] = run(folder, f"trimmed_{label}_flag",
                                          triangle_deck(header, netlist, cells_top, code, corner_temp, FLAG_BENCH), flag_names)["vbo_fall_v"]
+
+        # SHIPPED DEFAULTS
+        # A card with no parameters at the corner whose fit the defaults are, over the trim range,
+        # each edge read on the trim procedure's slow window
+        defaults = {}
+        if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER:
+            ladder = read_ladder(CORE_SCHEMATIC)
+            ratios = procedure.code_ratios(ladder)
+            bare = model_top(folder, ".model dislocmodel disloc", "defaults_top.spice")
+            edges = {}
+            for label, cells_top in (("model", bare), ("transistors", transistors_top)):
+                setup = procedure.Setup(folder, header, netlist, cells_top, ladder)
+                edges |= procedure.thresholds(setup, f"defaults_{label}", [
+                    (f"{label}_{pattern(one)}", one, corner_temp, procedure.window(transistors["vth_rise_v"] * ratios[one]))
+                    for one in DEFAULTS_CODES])
+            defaults = {one: edges[f"model_{pattern(one)}"] - edges[f"transistors_{pattern(one)}"] for one in DEFAULTS_CODES}
     except (FitError, TrimError, OSError, subprocess.TimeoutExpired, ValueError) as error:
         print(f"disloc-model: {error}", file=sys.stderr)
         return 1
@@ -477,4 +495,10 @@ def main(argv=None):
         print(f"vth_trimmed_error_{temp}c_mv = {abs(trimmed['model', temp] - trimmed['transistors', temp]) * 1e3:.3f}")
     print(f"vbo_trimmed_model_v = {trimmed['model', 'flag']:.6f}")
     print(f"vbo_trimmed_error_mv = {abs(trimmed['model', 'flag'] - trimmed['transistors', 'flag']) * 1e3:.3f}")
+
+    # SHIPPED DEFAULTS
+    if defaults:
+        for one, error in defaults.items():
+            print(f"default_card_offset_{pattern(one)}_mv = {error * 1e3:.3f}")
+        print(f"default_card_error_mv = {max(abs(error) for error in defaults.values()) * 1e3:.3f}")
     return 0

@@ -7,74 +7,76 @@ module disloc(vdd, vss, trim4, trim3, trim2, trim1, trim0, vok, bod);
     electrical vdd, vss, trim4, trim3, trim2, trim1, trim0, vok, bod;
     electrical state, stateb;
 
+    // Every default that the model bench fits is its card at tt, written by scripts/model_defaults.py.
+
     // COMPOSITE DIODE AT THE CROSSING
-    parameter real vf = 1.344 from (0:2);             // V at tnom
-    parameter real dvf_dt = -0.003472 from (-1e-2:0); // V/K
-    parameter real nf = 1.015 from (0.5:2);           // I_c R2 / (V_T ln 8)
-    parameter real mf = 3.12 from [0:10);             // dV_F/d(ln I) over V_T
-    parameter real tnom = 27.0;                       // C
+    parameter real vf = 1.34444 from (0:2);           // V at tnom
+    parameter real dvf_dt = -0.00347197 from (-1e-2:0); // V/K
+    parameter real nf = 1.01527 from (0.5:2);         // I_c R2 / (V_T ln 8)
+    parameter real mf = 3.12037 from [0:10);          // dV_F/d(ln I) over V_T
+    parameter real tnom = 27;                         // C
 
     // DIVIDER, OHM
-    parameter real r_h = 2.764e5 from (0:inf);        // hysteresis segment
-    parameter real r_s4 = 7.885e5 from (0:inf);       // 16 steps, in while trim4 = 0
-    parameter real r_s3 = 3.942e5 from (0:inf);
-    parameter real r_s2 = 1.971e5 from (0:inf);
-    parameter real r_s1 = 9.859e4 from (0:inf);
-    parameter real r_s0 = 4.932e4 from (0:inf);
-    parameter real r_t = 7.489e5 from (0:inf);        // fixed part of the top
-    parameter real r_a = 6.617e5 from (0:inf);        // tap to tap2
-    parameter real r_b = 5.808e6 from (0:inf);        // tap2 to vss
+    parameter real r_h = 276448 from (0:inf);         // hysteresis segment
+    parameter real r_s4 = 935599 from (0:inf);        // 16 steps, in while trim4 = 0
+    parameter real r_s3 = 467811 from (0:inf);
+    parameter real r_s2 = 233918 from (0:inf);
+    parameter real r_s1 = 116962 from (0:inf);
+    parameter real r_s0 = 58475.9 from (0:inf);
+    parameter real r_t = 595316 from (0:inf);         // fixed part of the top
+    parameter real r_a = 661923 from (0:inf);         // tap to tap2
+    parameter real r_b = 5.80635e+06 from (0:inf);    // tap2 to vss
 
     // SUPPLY BRANCHES, OHM
-    parameter real r_th = 3.332e5 from (0:inf);       // twins, each in when its top segment is out
-    parameter real r_t4 = 9.502e5 from (0:inf);
-    parameter real r_t3 = 4.751e5 from (0:inf);
-    parameter real r_t2 = 2.375e5 from (0:inf);
-    parameter real r_t1 = 1.188e5 from (0:inf);
-    parameter real r_t0 = 5.943e4 from (0:inf);
-    parameter real r_1 = 6.885e6 from (0:inf);
-    parameter real r_fh = 5.055e5 from (0:inf);       // flag hysteresis, in while bod is high
-    parameter real r_u4 = 1.256e6 from (0:inf);
-    parameter real r_u3 = 6.278e5 from (0:inf);
-    parameter real r_u2 = 3.139e5 from (0:inf);
-    parameter real r_u1 = 1.57e5 from (0:inf);
-    parameter real r_u0 = 7.854e4 from (0:inf);
-    parameter real r_1b = 6.482e6 from (0:inf);
-    parameter real r_2 = 5.53e5 from (0:inf);
-    parameter real r_2b = 5.53e5 from (0:inf);
+    parameter real r_th = 333873 from (0:inf);        // twins, each in when its top segment is out
+    parameter real r_t4 = 1.12982e+06 from (0:inf);
+    parameter real r_t3 = 564912 from (0:inf);
+    parameter real r_t2 = 282443 from (0:inf);
+    parameter real r_t1 = 141223 from (0:inf);
+    parameter real r_t0 = 70606 from (0:inf);
+    parameter real r_1 = 6.73636e+06 from (0:inf);
+    parameter real r_fh = 505378 from (0:inf);        // flag hysteresis, in while bod is high
+    parameter real r_u4 = 1.49281e+06 from (0:inf);
+    parameter real r_u3 = 746407 from (0:inf);
+    parameter real r_u2 = 373181 from (0:inf);
+    parameter real r_u1 = 186591 from (0:inf);
+    parameter real r_u0 = 93297.2 from (0:inf);
+    parameter real r_1b = 6.2616e+06 from (0:inf);
+    parameter real r_2 = 552974 from (0:inf);
+    parameter real r_2b = 552990 from (0:inf);
 
     // DECISIONS AND OUTPUTS
-    parameter real v_off_rise = 0.006779;             // V at vdd, vok's decision beyond the balance, in lockout
-    parameter real v_off_fall = -0.003842;            // released
-    parameter real v_off_bo_fall = -0.007808;         // V at vdd, the flag's decision, flag released
-    parameter real v_off_bo_rise = 0.003751;          // flag asserted
-    parameter real v_hold = 2.0 from (0:inf);         // V, both outputs held in lockout below this
+    parameter real v_off_rise = 0.00701752;           // V at vdd, vok's decision beyond the balance, in lockout
+    parameter real v_off_fall = -0.00362669;          // released
+    parameter real v_off_bo_fall = -0.0073135;        // V at vdd, the flag's decision, flag released
+    parameter real v_off_bo_rise = 0.00429196;        // flag asserted
+    parameter real v_hold = 2 from (0:inf);           // V, both outputs held in lockout below this
     parameter real width = 1e-4 from (0:inf);         // V, width of each decision
-    parameter real tau_rise = 4.579e-5 from (0:inf);  // s, vok's release
-    parameter real tau_fall = 4.484e-5 from (0:inf);  // s, vok's lockout
-    parameter real tau_bo_rise = 4.543e-5 from (0:inf); // s, the flag's release
-    parameter real tau_bo_fall = 4.663e-5 from (0:inf); // s, the flag's assertion
+    parameter real tau_rise = 4.54781e-05 from (0:inf); // s, vok's release
+    parameter real tau_fall = 4.78253e-05 from (0:inf); // s, vok's lockout
+    parameter real tau_bo_rise = 5.16341e-05 from (0:inf); // s, the flag's release
+    parameter real tau_bo_fall = 4.93387e-05 from (0:inf); // s, the flag's assertion
     parameter real tau_hold = 1e-6 from (0:inf);      // s, both outputs into lockout once held
 
     // TRIM PINS
-    parameter real pin_trip = 0.469 from (0:1);       // of vdd, the pin inverter's trip
-    parameter real pin_width = 0.07875 from (0:inf);  // V
-    parameter real k_keep = 3.215e-6 from [0:inf);    // A/V2, keeper in triode
-    parameter real v_keep = 1.843;                    // V, keeper gate at which it stops conducting
-    parameter real g_pin = 2.069e-12 from [0:inf);    // S, leakage once the keeper is off
+    parameter real pin_trip = 0.468773 from (0:1);    // of vdd, the pin inverter's trip
+    parameter real pin_width = 0.0787475 from (0:inf); // V
+    parameter real k_keep = 3.2147e-06 from [0:inf);  // A/V2, keeper in triode
+    parameter real v_keep = 1.84318;                  // V, keeper gate at which it stops conducting
+    parameter real g_pin = 2.06909e-12 from [0:inf);  // S, leakage once the keeper is off
 
     // SUPPLY CURRENT
-    parameter real iq_main = 4.011;                   // per A of I1
-    parameter real iq_main_lock = -0.03475;           // per A of I1 in lockout
-    parameter real iq_flag = -0.6629;                 // per A of I1'
-    parameter real iq_flag_lock = 0.2523;             // per A of I1' while the flag path is in lockout
-    parameter real g_iq = -2.04e-9;                   // S
-    parameter real iq_stage = 1.35e-7;                // A, first stage of vok's buffer close to the release
-    parameter real iq_stage_b = 1.128e-7;             // A, the flag's
-    parameter real iq_lead = 0.05 from (0:inf);       // V below the rising threshold where that current is half
-    parameter real iq_spread = 0.03 from (0:inf);     // V
-    parameter real iq_lead_b = 0.07 from (0:inf);
-    parameter real iq_spread_b = 0.03 from (0:inf);
+    parameter real iq_main = 3.25242;                 // per A of I1
+    parameter real iq_main_lock = 1.02783;            // per A of I1 in lockout
+    parameter real iq_flag = 0.447909;                // per A of I1'
+    parameter real iq_flag_lock = 1.49112;            // per A of I1' while the flag path is in lockout
+    parameter real g_iq = -7.43463e-09;               // S
+    parameter real iq_stage = 2.17377e-08;            // A, first stage of vok's buffer close to the release
+    parameter real iq_stage_b = -6.47875e-09;         // A, the flag's
+    parameter real iq_lead = 0.12 from (0:inf);       // V below the rising threshold where that current is half
+    parameter real iq_spread = 0.06 from (0:inf);     // V
+    parameter real iq_lead_b = 0.12 from (0:inf);
+    parameter real iq_spread_b = 0.06 from (0:inf);
 
     localparam real floor_share = 0.01;               // of I_c, where the log of V_F stops following a branch current
     localparam real positive_amps = 1e-9;             // A

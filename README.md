@@ -130,7 +130,7 @@ V_BO = N2 · [V_F + ((R1' + R_th2)/R2') · n_F · V_T · ln 8] + I1 · R_top + V
 
 with N = (R_top + R_bot)/R_bot and N2 = (R_top + R_bot)/R_b2 following the code, each branch current I1 and I1' solved on the two-tap divider, and V_F falling linearly with temperature. The output states short the hysteresis segments, so both hysteresis loops come from continuous positive feedback with no event. V_off is the supply beyond the current balance at which the decision node reaches its buffer's trip, one value for each edge. Below v_hold (2.0 V) both outputs are held in lockout. Each trim pin draws what the pin input draws (a keeper fitted from a pin sweep, and its leakage), the supply current follows a function of the supply fitted on a 0 to 4.4 V staircase, and each output edge has a time constant fitted to the transistors' response to a 100 mV step.
 
-The `model` bench (`python3 -m disloc_model bench`) fits the parameters at each corner from block simulations on the same netlists, runs the `threshold` and `flag` decks on the model and on the transistors, and prints vth_error_mv (the model_agreement row) and, as listed figures, the errors of the falling threshold, V_BO, the flag's release, the trimmed levels at 0 and 85 C, the quiescent current, the pin current and the four response times. A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
+The `model` bench (`python3 -m disloc_model bench`) fits the parameters at each corner from block simulations on the same netlists, writes them as a card (model.params), runs the `threshold` and `flag` decks on the model and on the transistors, and prints vth_error_mv (the model_agreement row) and, as listed figures, the errors of the falling threshold, V_BO, the flag's release, the trimmed levels at 0 and 85 C, the quiescent current, the pin current and the four response times. The model's defaults are the card of tt, written into model/disloc.va by scripts/model_defaults.py (`make model-defaults`), and at tt the bench also runs a card with no parameters at codes 10000, 00000 and 01111 against the transistors (the model_defaults row). A twin switch with the wrong sense (tests/faults/twin_switch_sense.patch) moves the transistors' threshold by about 30 mV while the model, whose ratios come from the core alone, does not move, so model_agreement fails.
 
 ## Trim procedure
 
@@ -146,6 +146,7 @@ make layout     # the drawn core, build/layout/disloc_core.gds
 make netlists   # the simulated netlists of the core, schematic and extracted
 make layout-png # doc/layout.png
 make model      # the Verilog-A model, build/model/disloc.osdi
+make model-defaults  # the model bench at tt, then its card as the defaults of model/disloc.va
 make test       # the Python tests, then signoff run on signoff/disloc.toml and signoff/disloc_core.toml
 make crossings  # signoff run signoff/crossings.toml, then doc/crossings.md (outside CI)
 make sweeps     # the datasheet's sweeps and a longer mismatch run, then doc/sweeps.md (outside CI)

@@ -126,4 +126,4 @@ Resistor temperature coefficient. ngspice applies no temperature coefficient to 
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel` with a `.model dislocmodel disloc` card. The `model` bench writes such a card (model.params) for each corner. Its rising threshold lies within 2.5 mV of the transistors' at the three corners, its falling threshold within 1.7 mV and V_BO within 1.7 mV, and its trimmed threshold within 2.0 mV at 0 and 85 C (`model` bench). Its trim pins draw the pin input's keeper and leakage current, its supply current follows a function of the supply fitted at each corner, and each output edge has a fitted time constant. It has no low-supply hold circuit: it holds both outputs low below 2.0 V, a value inside the macro's range of hold releases.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel` with a `.model dislocmodel disloc` card. A card with no parameters gives the model's defaults, which are the card that the `model` bench fits at tt, so a typical deck needs nothing more. For ss_cold or ff_hot, load the card (model.params) that the bench writes at that corner. Its rising threshold lies within 2.5 mV of the transistors' at the three corners, its falling threshold within 1.7 mV and V_BO within 1.7 mV, and its trimmed threshold within 2.0 mV at 0 and 85 C (`model` bench). Its trim pins draw the pin input's keeper and leakage current, its supply current follows a function of the supply fitted at each corner, and each output edge has a fitted time constant. It has no low-supply hold circuit: it holds both outputs low below 2.0 V, a value inside the macro's range of hold releases.
