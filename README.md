@@ -59,7 +59,7 @@ The rows from brownout_hold on are the project's own. brownout_hold asks that fa
 
 The core alone (configuration disloc_core, kind analog, Magic's extraction of every unit, 20 samples at each corner) gives core_ratio_error, the larger of the two senses' threshold errors from the core's ratios, of at most 9.4, 7.4 and 12.5 mV at tt, ss_cold and ff_hot, against 28 mV.
 
-Open items, with their reasons, are in signoff/pending: the drift of the threshold and of V_BO over temperature, which the simulator cannot show because it drops the resistors' temperature coefficient. doc/design_review.rst lists the findings on the flag that are not fixed (F2 to F5).
+Open items, with their reasons, are in signoff/pending. The stretch row vth_drift is missed in simulation: over the `trim` bench's 16 samples the drift after trim reaches 17.1 mV at ss_cold, against 15 mV, while the row's first 8 samples, which the table shows, stay within 13.5 mV. It is also uncertain on silicon, as is the drift of V_BO, because the simulator drops the resistors' temperature coefficient. flag_level misses its 3.42 V on one of its 16 samples (3.4345 V at ss_cold), because V_BO after trim spreads with a sigma of about 40 mV where the budget took 28 mV. doc/design_review.rst lists the findings on the flag that are not fixed (F2 to F5).
 
 ## Block diagram
 

@@ -5,7 +5,7 @@ Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-i
 - Rising threshold 3.00 V after trim, 2.979 V to 3.012 V over 0 to 85 C, every corner and mismatch sample run
 - Hysteresis 90.5 to 109.5 mV (mean and 3 sigma of mismatch at every corner)
 - Brown-out flag at V_BO = 3.30 V falling, 3.198 V to 3.364 V after trim over 0 to 85 C, with 85.7 to 103.1 mV of hysteresis
-- 1.19 uA at 3.6 V, 1.93 uA at most from 0 to 4.4 V outside the output edges
+- 1.19 uA at 3.6 V, 1.93 uA at most from 0 to 4.4 V outside the output edges, simulated without the resistors' temperature coefficient, which raises the current at 85 C
 - Outputs held in lockout from 0.9 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
 - Drawn core of 248 by 362 um, a Verilog-A model for chip-level simulation
@@ -48,7 +48,7 @@ Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, each outp
 | trim step | 27 C, between neighbouring codes | 17.2 | 18.3 | 21.1 | mV | code sweep, doc/sweeps.md |
 | trim range | codes 10000 and 01111 at 27 C | 2.677 | | 3.276 | V | code sweep, doc/sweeps.md |
 | supply current | vdd 3.6 V | 0.992 | 1.187 | 1.513 | uA | iq |
-| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included | | 1.539 | 1.928 | uA | iq staircase |
+| supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included, simulated without the resistors' temperature coefficient, which raises the current at 85 C | | 1.539 | 1.928 | uA | iq staircase |
 | supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.830 | 0.959 | 1.173 | uA | iq_above_falling |
 | response | 100 mV step across either threshold to vok at half supply | 23.4 | 31.9 | 37.2 | us | response |
 | output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 2.5e-7 | V | lockout_hold |
