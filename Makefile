@@ -11,7 +11,7 @@ typical: netlists model
 
 test: pytest signoff
 
-pytest:
+pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists model

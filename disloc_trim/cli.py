@@ -11,6 +11,10 @@ from .spice import TOP_PORTS
 
 LEAF_CELLS = ("disloc_core", "disloc_sense", "disloc_switch", "disloc_buffer", "disloc_flag")
 
+# The simulated core holds each series chain of resistor units as one instance, because ngspice
+# finds false states of the PDK's resistor model on the links between units (make netlists).
+SIMULATED_CORE = "build/netlists/disloc_core.spice"
+
 
 def _arguments(argv):
     parser = argparse.ArgumentParser(prog="disloc-trim", description="Trim of the Disloc rising threshold to 3.000 V.")
@@ -30,7 +34,7 @@ def _arguments(argv):
     measure.add_argument("--cap", default="typ", help="typ, high or low")
     measure.add_argument("--vdd", type=float, default=3.6, help="the header's vdd parameter, V")
     measure.add_argument("--options", default="reltol=1e-4 method=gear trtol=1", help="more .option settings, by default those of signoff/disloc.toml")
-    measure.add_argument("--cells", nargs="+", help="netlists of the leaf cells (default circuits/CELL.spice)")
+    measure.add_argument("--cells", nargs="+", help=f"netlists of the leaf cells (default {SIMULATED_CORE} and circuits/CELL.spice)")
     measure.add_argument("--dir", help="work folder (default build/disloc_trim/seedN)")
     measure.add_argument("--ends", action="store_true", help="also run the parts at both ends of the untrimmed window")
     measure.add_argument("--powerups", action="store_true", help="also run the fast power-ups that stop under the part's edges")
@@ -103,7 +107,11 @@ def _own_setup(options):
     core = _file(options.core, "core netlist")
     ladder = read_ladder(core)
     top = _top(options.top)
-    sources = [_file(path, "cell netlist") for path in options.cells or [f"circuits/{cell}.spice" for cell in LEAF_CELLS]]
+    if options.cells:
+        sources = [_file(path, "cell netlist") for path in options.cells]
+    else:
+        sources = [_file(SIMULATED_CORE, "simulated core netlist (make netlists writes it)")]
+        sources += [_file(f"circuits/{cell}.spice", "cell netlist") for cell in LEAF_CELLS if cell != "disloc_core"]
     folder = Path(options.dir or f"build/disloc_trim/seed{options.seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(spice.INIT_LINES) + "\n")

@@ -251,3 +251,9 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 - Seen when the Verilog-A model was loaded with a `.model dislocmodel disloc` card and no parameters, as a chip-level deck would: its default segments r_s4 to r_s0 (788.5 to 49.3 kOhm) and the twins were those of the sizing with a 49.3 kOhm step, while the netlist's step is 58.5 kOhm. The sums at code 00000 nearly agree, so only codes away from it missed.
 - Cause: the `model` bench fits a card at each corner in its own run folder and hands it to the model through that card, so no check ran the defaults.
 - Fix: scripts/model_defaults.py writes the bench's card at tt into the defaults of model/disloc.va (`make model-defaults`), and the bench at tt runs a card with no parameters at codes 10000, 00000 and 01111 against the transistors, held to 10 mV by the row model_defaults.
+
+## Trim measurement landed on a false state of the unit netlist
+
+- Seen in `tests/test_trim_simulation.py` once the sense's floor was in: `python3 -m disloc_trim measure --seed 2` stopped with "timestep too small" at the release of code 10000 at 27 C. In one 20 ns step `g` went from 1.345 to 8.2 V and `tap` to 3.7 V, above the 2.665 V supply. The same deck with the floor's PMOS tied off, and so the same mismatch draws, ran through.
+- Cause: `measure` took the core from circuits/disloc_core.spice, where every resistor unit is its own instance, and ngspice finds false states of the PDK's resistor model on the links between units. The signoff benches have used the merged netlists since that was found.
+- Fix: `measure` takes the merged schematic of the core, build/netlists/disloc_core.spice, unless `--cells` names others, and the Makefile's pytest target builds it first. Seeds 1 and 2 then run through.
