@@ -8,25 +8,25 @@ Below about 1.3 V the sense currents are picoamps, so a low-supply hold in each 
 
 ## Results
 
-Every row is met with the core extracted, at tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). Rows with mismatch use 16 fixed-seed samples (8 for vth_trimmed). vth_rise, hysteresis and flag_hysteresis show the mean minus and plus 3 sigma, vth_trimmed and flag_level the range over every sample and temperature, and a row with one limit its worst figure. The model view is the `model` bench, which fits the Verilog-A model at each corner and runs the same decks on it (no mismatch).
+Every row but flag_level is met with the core extracted, at tt (3.6 V, 27 C), ss_cold (ss, high resistors, 4.4 V, 0 C) and ff_hot (ff, low resistors, 4.4 V, 85 C). flag_level misses its 3.42 V on one sample, the first, at ss_cold and ff_hot (open items, below). Rows with mismatch use 16 fixed-seed samples (8 for vth_trimmed and the two power-up rows). vth_rise, hysteresis and flag_hysteresis show the mean minus and plus 3 sigma, vth_trimmed and flag_level the range over every sample and temperature, and a row with one limit its worst figure. The model view is the `model` bench, which fits the Verilog-A model at each corner and runs the same decks on it (no mismatch).
 
 | row | limit | netlist | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| vth_rise (V) | 2.75 to 3.25 | extracted | 2.94 to 3.041 | 2.958 to 3.061 | 2.922 to 3.025 |
+| vth_rise (V) | 2.75 to 3.25 | extracted | 2.918 to 3.066 | 2.935 to 3.086 | 2.902 to 3.049 |
 |  |  | model | 2.999 | 3.018 | 2.982 |
-| vth_trimmed (V) | 2.955 to 3.045 | extracted | 2.988 to 3.011 | 2.979 to 3.012 | 2.992 to 3.005 |
-|  |  | model | 2.995 to 3.001 | 2.99 to 2.998 | 3.002 to 3.006 |
-| hysteresis (V) | 0.07 to 0.13 | extracted | 0.09914 to 0.1032 | 0.1055 to 0.1095 | 0.09053 to 0.09499 |
-|  |  | model | 0.1005 | 0.1064 | 0.09225 |
+| vth_trimmed (V) | 2.955 to 3.045 | extracted | 2.986 to 3.011 | 2.985 to 3.011 | 2.989 to 3.008 |
+|  |  | model | 2.995 to 3.001 | 2.99 to 2.998 | 3.002 to 3.005 |
+| hysteresis (V) | 0.07 to 0.13 | extracted | 0.09899 to 0.1035 | 0.1055 to 0.1097 | 0.09068 to 0.09509 |
+|  |  | model | 0.1004 | 0.1066 | 0.09219 |
 | iq (uA) | at most 2 | extracted | 1.19 |  |  |
-|  |  | model | 1.17 | 0.981 | 1.49 |
-| lockout_hold (V) | at most 0.2 | extracted | 1.8e-07 | 2.47e-07 | 2.15e-07 |
+|  |  | model | 1.17 | 0.978 | 1.49 |
+| lockout_hold (V) | at most 0.2 | extracted | 1.8e-07 | 2.49e-07 | 2.16e-07 |
 |  |  | model | not modelled | not modelled | not modelled |
-| response (us) | at most 50 | extracted | 32.4 | 37.2 | 29.4 |
-|  |  | model | 32.3 | 37.2 | 29.3 |
-| model_agreement (mV) | at most 10 | extracted | 1.83 | 1.63 | 2.44 |
-|  |  | model | 1.83 | 1.63 | 2.44 |
-| vth_drift (mV), stretch | at most 15 | extracted | 9.9 | 13.4 | 7.2 |
+| response (us) | at most 50 | extracted | 33 | 39.4 | 29.2 |
+|  |  | model | 33.2 | 39.3 | 29.2 |
+| model_agreement (mV) | at most 10 | extracted | 1.81 | 1.69 | 2.41 |
+|  |  | model | 1.81 | 1.69 | 2.41 |
+| vth_drift (mV), stretch | at most 15 | extracted | 10.5 | 13.5 | 6.61 |
 |  |  | model | 6.16 | 7.97 | 3.9 |
 | function_typical | at most 0 | extracted | 0 |  |  |
 |  |  | model | not modelled | not modelled | not modelled |
@@ -36,30 +36,36 @@ Every row is met with the core extracted, at tt (3.6 V, 27 C), ss_cold (ss, high
 |  |  | model | not modelled | not modelled | not modelled |
 | ripple_edges | at most 0 | extracted | 0 | 0 | 0 |
 |  |  | model | not modelled | not modelled | not modelled |
-| iq_above_falling (uA) | at most 2 | extracted | 0.959 | 0.83 | 1.17 |
+| iq_above_falling (uA) | at most 2 | extracted | 1.04 | 0.862 | 1.23 |
 |  |  | model | not modelled | not modelled | not modelled |
-| pin_current (uA) | at most 1 | extracted | 0.0843 | 0.000589 | 0.0806 |
+| pin_current (uA) | at most 1 | extracted | 0.000538 | 0.0164 | 0.0093 |
 |  |  | model | not modelled | not modelled | not modelled |
-| flag_level (V) | 3.18 to 3.42 | extracted | 3.203 to 3.364 | 3.198 to 3.361 | 3.208 to 3.351 |
-|  |  | model | 3.299 | 3.293 | 3.307 |
-| flag_hysteresis (V) | 0.07 to 0.13 | extracted | 0.0873 to 0.09551 | 0.08572 to 0.09408 | 0.09531 to 0.1031 |
-|  |  | model | 0.09095 | 0.08929 | 0.0987 |
-| flag_response (us) | at most 50 | extracted | 34.7 | 39.1 | 31.6 |
-|  |  | model | 34.1 | 38.3 | 31.1 |
+| fast_powerup_hold (V) | at most 0.2 | extracted | 1.5e-05 | 0.00912 | 1.4e-05 |
+|  |  | model | not modelled | not modelled | not modelled |
+| model_defaults (mV) | at most 10 | extracted | 5.21 |  |  |
+|  |  | model | not modelled | not modelled | not modelled |
+| flag_level (V) | 3.18 to 3.42 | extracted | 3.266 to 3.416 | 3.261 to 3.434 | 3.252 to 3.421 |
+|  |  | model | 3.299 | 3.292 | 3.307 |
+| flag_hysteresis (V) | 0.07 to 0.13 | extracted | 0.08733 to 0.09691 | 0.08549 to 0.09561 | 0.09515 to 0.1044 |
+|  |  | model | 0.09093 | 0.08926 | 0.09896 |
+| flag_response (us) | at most 50 | extracted | 36.1 | 41.2 | 33 |
+|  |  | model | 35.8 | 40.8 | 32.8 |
 | flag_cycle | at most 0 | extracted | 0 | 0 | 0 |
+|  |  | model | not modelled | not modelled | not modelled |
+| flag_fast_powerup (V) | at most 0.2 | extracted | 0.00185 | 0.00303 | 0.00133 |
 |  |  | model | not modelled | not modelled | not modelled |
 
 The runs behind these figures, each with the page that records it:
-- extracted and model: `signoff run signoff/disloc.toml` in CI's fresh clone of 6a6810b (the README's CI paragraph below)
+- extracted and model: `signoff run signoff/disloc.toml` in CI's fresh clone of 6126f43 (the README's CI paragraph below)
 - the core alone: `signoff run signoff/disloc_core.toml` in the same run
-- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md, last written for aa73e75 before the flag; the run on d6f38b8 met every row it judged at its corners except vth_rise and hysteresis at ss_cold sample 1, whose threshold run crawled past 30 minutes with 200 us steps (doc/failures.md)
+- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md, last written for aa73e75 before the flag; the run on d6f38b8 met every row it judged at its corners except vth_rise and hysteresis at ss_cold sample 1, whose threshold run crawled past 30 minutes with 200 us steps (doc/failures.md). The sense's floor was not run through the whole crossings configuration; its power-up, fast power-up and dip cases ran at sf and fs at 0 and 85 C (doc/failures.md)
 - datasheet curves and a longer mismatch run: `make sweeps`, doc/sweeps.md
 
-The rows from brownout_hold on are the project's own. brownout_hold asks that fast falls to 1.2 V and 1.0 V and a return to 2.5 V leave `vok` low. ripple_edges counts edges of `vok` and `bod` other than one each way on 10 V/s ramps through each level, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz. iq_above_falling holds the supply 10, 5 and 2 mV above the falling threshold, and pin_current drives a trim pin high at any supply. flag_level is V_BO falling after the trim of the rising threshold, at 0, 27 and 85 C, and flag_cycle counts wrong states of `bod` over a power cycle with a dip to 1.0 V. signoff labels the extracted figures "on the schematic", because four of the five blocks have no layout.
+The rows from brownout_hold on are the project's own. brownout_hold asks that fast falls to 1.2 V and 1.0 V and a return to 2.5 V leave `vok` low. ripple_edges counts edges of `vok` and `bod` other than one each way on 10 V/s ramps through each level, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz. iq_above_falling holds the supply 10, 5 and 2 mV above the falling threshold, and pin_current drives a trim pin high at any supply. flag_level is V_BO falling after the trim of the rising threshold, at 0, 27 and 85 C, and flag_cycle counts wrong states of `bod` over a power cycle with a dip to 1.0 V. fast_powerup_hold and flag_fast_powerup ramp the supply from 0 V in 10 us (and 100 us for `vok`) to 20 mV and 50 mV under the trimmed part's own rising threshold or flag release and hold it there for 1 ms, where `vok` must stay low and `bod` asserted. model_defaults runs the Verilog-A model with no parameters on its card against the transistors at tt. signoff labels the extracted figures "on the schematic", because four of the five blocks have no layout.
 
 The core alone (configuration disloc_core, kind analog, Magic's extraction of every unit, 20 samples at each corner) gives core_ratio_error, the larger of the two senses' threshold errors from the core's ratios, of at most 9.4, 7.4 and 12.5 mV at tt, ss_cold and ff_hot, against 28 mV.
 
-Open items, with their reasons, are in signoff/pending. The stretch row vth_drift is missed in simulation: over the `trim` bench's 16 samples the drift after trim reaches 17.1 mV at ss_cold, against 15 mV, while the row's first 8 samples, which the table shows, stay within 13.5 mV. It is also uncertain on silicon, as is the drift of V_BO, because the simulator drops the resistors' temperature coefficient. flag_level misses its 3.42 V on one of its 16 samples (3.4345 V at ss_cold), because V_BO after trim spreads with a sigma of about 40 mV where the budget took 28 mV. doc/design_review.rst lists the findings on the flag that are not fixed (F2 to F5).
+Open items, with their reasons, are in signoff/pending. The stretch row vth_drift is missed in simulation: over the `trim` bench's 16 samples the drift after trim reaches 17.1 mV at ss_cold, against 15 mV, while the row's first 8 samples, which the table shows, stay within 13.5 mV. It is also uncertain on silicon, as is the drift of V_BO, because the simulator drops the resistors' temperature coefficient. flag_level misses its 3.42 V on the first of its 16 samples (3.4345 V at ss_cold, 3.4205 V at ff_hot), because V_BO after trim spreads with a sigma of about 40 mV where the budget took 28 mV. doc/design_review.rst lists the findings on the flag that are not fixed (F2 to F5).
 
 ## Block diagram
 
@@ -156,7 +162,7 @@ python3 scripts/flag_sizing.py --solve  # the sizes of both branches and their t
 
 signoff, crossings and sweeps each rebuild the layout first, so they must not run at the same time. The command benches `trim` and `model` and the sweeps are Python (3.11 or later) with no package beyond the standard library. The plots need matplotlib, which CI does not install because no check uses it.
 
-CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit 6a6810b with an empty HOME, on a machine with 8 cores that also ran the crossings and the sweeps at the time, it passed 258 tests (one listed miss, an expected failure in tests/test_trim_pick.py) and ended SIGNOFF PASS on both configurations in 1 h 9 min 30 s of wall time and 231 min 28 s of CPU time (user and system). That is over the 200 minutes that a 2-core machine can afford: the `trim` bench at 16 samples for flag_level, the `threshold` and `flag` benches at 48 runs each and the simulation tests of disloc_trim take most of it. The commits after 6a6810b change only documents and the plot and table scripts, which no check runs.
+CI runs `.ci/run`, which installs what it uses, prints signoff/pending and calls `make test`. In a fresh clone of commit 6126f43 with an empty HOME, on a machine with 8 cores, it passed 289 tests (one listed miss, an expected failure in tests/test_trim_pick.py), ended SIGNOFF OPEN on signoff/disloc.toml, whose one failure, flag_level, is on the pending list, and SIGNOFF PASS on signoff/disloc_core.toml, in 44 min 59 s of wall time and 243 min of CPU time (241 min 56 s user and 1 min 1 s system). That is over the 200 minutes that a 2-core machine can afford. The `trim` bench takes about 100 minutes of it, of which the fast power-ups on 8 samples at each corner take about 22, the `flag` bench 40, the `ripple` and `threshold` benches 20 each, the `model` bench 16 and the planted faults 12 (wall time of each run folder, added up). The commits after 6126f43 change only documents.
 
 ## Documents
 

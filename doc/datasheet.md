@@ -2,9 +2,9 @@
 
 Disloc is an under-voltage lockout macro for SKY130 chips that run from one Li-ion cell. Its output `vok` stays low while the cell is under the rising threshold of 3.00 V, and goes high above it. It falls again about 100 mV lower. A brown-out flag, `bod`, warns of a falling cell while the chip still runs: it is asserted below V_BO = 3.30 V and whenever `vok` is low. A five-bit trim code, set once at 27 C on the tester, brings the rising threshold to 3.00 V within ±45 mV over 0 to 85 C, and V_BO follows it. The macro draws 1.19 uA at 3.6 V and needs no bandgap, comparator or clock.
 
-- Rising threshold 3.00 V after trim, 2.979 V to 3.012 V over 0 to 85 C, every corner and mismatch sample run
-- Hysteresis 90.5 to 109.5 mV (mean and 3 sigma of mismatch at every corner)
-- Brown-out flag at V_BO = 3.30 V falling, 3.198 V to 3.364 V after trim over 0 to 85 C, with 85.7 to 103.1 mV of hysteresis
+- Rising threshold 3.00 V after trim, 2.981 V to 3.011 V over 0 to 85 C, every corner and mismatch sample run
+- Hysteresis 90.7 to 109.7 mV (mean and 3 sigma of mismatch at every corner)
+- Brown-out flag at V_BO = 3.30 V falling, 3.252 V to 3.434 V after trim over 0 to 85 C, over its 3.42 V limit on one sample, with 85.5 to 104.4 mV of hysteresis
 - 1.19 uA at 3.6 V, 1.93 uA at most from 0 to 4.4 V outside the output edges, simulated without the resistors' temperature coefficient, which raises the current at 85 C
 - Outputs held in lockout from 0.9 V up, including fast ramps and brown-outs
 - Supply 0 to 4.4 V, temperature 0 to 85 C
@@ -40,21 +40,21 @@ Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, each outp
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.922 | 3.001 | 3.061 | V | vth_rise |
-| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.979 | 3.001 | 3.012 | V | vth_trimmed |
-| hysteresis | code 00000, mean -/+ 3 sigma | 90.5 | 101.3 | 109.5 | mV | hysteresis |
-| falling threshold, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 2.859 | 2.900 | 2.944 | V | threshold bench |
-| trimmed threshold drift | 0 to 85 C, every sample | 0.4 | | 18.1 | mV | trim bench (see the resistor note) |
+| rising threshold, untrimmed | code 00000, mean -/+ 3 sigma | 2.902 | 3.001 | 3.086 | V | vth_rise |
+| rising threshold, trimmed | trimmed at 27 C, read at 0, 27 and 85 C, every sample | 2.981 | 3.001 | 3.011 | V | vth_trimmed |
+| hysteresis | code 00000, mean -/+ 3 sigma | 90.7 | 101.7 | 109.7 | mV | hysteresis |
+| falling threshold, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 2.831 | 2.900 | 2.945 | V | threshold bench |
+| trimmed threshold drift | 0 to 85 C, every sample | 0.2 | | 17.1 | mV | trim bench (see the resistor note) |
 | trim step | 27 C, between neighbouring codes | 17.2 | 18.3 | 21.1 | mV | code sweep, doc/sweeps.md |
 | trim range | codes 10000 and 01111 at 27 C | 2.677 | | 3.276 | V | code sweep, doc/sweeps.md |
 | supply current | vdd 3.6 V | 0.992 | 1.187 | 1.513 | uA | iq |
 | supply current, static | vdd 0 to 4.4 V, 10 mV under the rising threshold included, simulated without the resistors' temperature coefficient, which raises the current at 85 C | | 1.539 | 1.928 | uA | iq staircase |
-| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.830 | 0.959 | 1.173 | uA | iq_above_falling |
-| response | 100 mV step across either threshold to vok at half supply | 23.4 | 31.9 | 37.2 | us | response |
+| supply current above the falling threshold | vdd 10, 5 and 2 mV above it, released | 0.862 | 1.036 | 1.233 | uA | iq_above_falling |
+| response | 100 mV step across either threshold to vok at half supply | 24.5 | 32.3 | 39.4 | us | response |
 | output in lockout | vdd 1.2 V to 25 mV under the threshold, 1 ms ramp | | | 2.5e-7 | V | lockout_hold |
-| hold release | 1 ms ramp | 1.63 | 1.99 | 2.31 | V | powerup (listed) |
-| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.084 | uA | pin_current |
-| model error, rising threshold | code 00000, each corner | 1.63 | 1.83 | 2.44 | mV | model_agreement |
+| hold release | 1 ms ramp | 1.62 | 1.99 | 2.31 | V | powerup (listed) |
+| trim pin current | pin driven high, vdd 0 V to the corner supply | | | 0.016 | uA | pin_current |
+| model error, rising threshold | code 00000, each corner | 1.69 | 1.81 | 2.41 | mV | model_agreement |
 
 ## Brown-out flag
 
@@ -62,17 +62,17 @@ Conditions are vdd 0 to 4.4 V and 0 to 85 C, code 00000 unless stated, each outp
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| V_BO, falling | after the trim of the rising threshold at 27 C, read at 0, 27 and 85 C, every sample | 3.198 | 3.300 | 3.364 | V | flag_level |
-| V_BO, falling, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 3.239 | 3.300 | 3.359 | V | flag bench |
-| V_BO, rising (release) | code 00000, lowest and highest of 16 samples at each corner | 3.337 | 3.392 | 3.452 | V | flag bench |
-| hysteresis of the flag | code 00000, mean -/+ 3 sigma | 85.7 | 92.0 | 103.1 | mV | flag_hysteresis |
-| hysteresis of the flag at the end codes | 10000 at 0 C and 01111 at 85 C, first sample of each corner | 75.8 | | 117.1 | mV | trim bench (listed) |
-| V_BO at the end codes | codes 10000 and 01111 at 0, 27 and 85 C, first sample of each corner | 2.897 | | 3.602 | V | trim bench (listed) |
-| response | 100 mV step across either level to `bod` at half supply | 24.2 | 33.3 | 39.2 | us | flag_response |
+| V_BO, falling | after the trim of the rising threshold at 27 C, read at 0, 27 and 85 C, every sample | 3.252 | 3.300 | 3.434 | V | flag_level |
+| V_BO, falling, untrimmed | code 00000, lowest and highest of 16 samples at each corner | 3.259 | 3.300 | 3.393 | V | flag bench |
+| V_BO, rising (release) | code 00000, lowest and highest of 16 samples at each corner | 3.357 | 3.392 | 3.487 | V | flag bench |
+| hysteresis of the flag | code 00000, mean -/+ 3 sigma | 85.5 | 92.2 | 104.4 | mV | flag_hysteresis |
+| hysteresis of the flag at the end codes | 10000 at 0 C and 01111 at 85 C, first sample of each corner | 78.0 | | 121.3 | mV | trim bench (listed) |
+| V_BO at the end codes | codes 10000 and 01111 at 0, 27 and 85 C, first sample of each corner | 2.956 | | 3.675 | V | trim bench (listed) |
+| response | 100 mV step across either level to `bod` at half supply | 24.9 | 35.0 | 41.2 | us | flag_response |
 | wrong states over a supply cycle | asserted from 1.2 V through lockout, released at the top, asserted below V_BO and in dips to 1.0 V | | | 0 | | flag_cycle |
-| model error, V_BO | code 00000, each corner, no mismatch | 0.47 | 0.66 | 1.65 | mV | model bench (listed) |
+| model error, V_BO | code 00000, each corner, no mismatch | 0.48 | 0.67 | 1.95 | mV | model bench (listed) |
 
-The typical figures are those of tt without mismatch (`model` bench on the transistors). V_BO after trim is set by both senses' mismatch, because the trim moves the main sense's error into V_BO with the opposite sign. Without mismatch it lies between about 3.29 V and 3.31 V at the three corners (model bench, transistors).
+The typical figures are those of tt without mismatch (`model` bench on the transistors). V_BO after trim is set by both senses' mismatch, because the trim moves the main sense's error into V_BO with the opposite sign. Without mismatch it lies between about 3.29 V and 3.32 V at the three corners (model bench, transistors). On the CI run's samples it spreads with a sigma of about 40 mV and reaches 3.434 V at ss_cold, over the 3.42 V of flag_level (signoff/pending).
 
 ![power-up, brown-out and the flag](waves.png)
 
@@ -112,9 +112,9 @@ Brown-out. A dip below V_BO asserts `bod` within its response time, and a dip be
 
 Hysteresis over the codes. Both hysteresis loops follow the trim code. At tt the main one runs from about 111 mV at code 10000 to 87 mV at 01111, and the flag's from about 75 mV (10000, 0 C) to 119 mV (01111, 85 C) over the corners (doc/design_review.rst, F2 and F3). The specification's rows hold them at code 00000.
 
-Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. A pin driven high by a fuse draws at most 0.084 uA from 0 V to the corner supply (row pin_current). A driver that pulls a low pin through its trip meets the keeper's current of up to 7 uA. A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
+Open pins. A keeper on each pin holds an open pin low once it reads low, and a pull-down acting while the hold is engaged brings open pins low before the release, so an unprogrammed part reads 00000. A pin driven high by a fuse draws at most 0.016 uA from 0 V to the corner supply (row pin_current). A driver that pulls a low pin through its trip meets the keeper's current of up to 7 uA. A pin that is neither driven nor open, such as a fuse output at mid-supply, draws the crossing current of two small inverters and must be avoided.
 
-Current near a level. A cell can rest for hours next to a threshold, where the decision node crosses its buffer's trip slowly. Each input stage limits its crossing current to about 100 nA, and once released that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at its decision node. Above the falling threshold the macro draws at most 1.17 uA (iq_above_falling). Supply ripple of 50 mV peak to peak at 1, 10, 30 and 100 kHz on a 10 V/s ramp through either threshold or either level of the flag gives exactly one edge of each output (ripple_edges).
+Current near a level. A cell can rest for hours next to a threshold, where the decision node crosses its buffer's trip slowly. Each input stage limits its crossing current to about 100 nA, and once released that current drops about 0.2 V across a source resistor, which gives the stage hysteresis at its decision node. Above the falling threshold the macro draws at most 1.23 uA (iq_above_falling). Supply ripple of 50 mV peak to peak at 1, 10, 30 and 100 kHz on a 10 V/s ramp through either threshold or either level of the flag gives exactly one edge of each output (ripple_edges).
 
 Resistor temperature coefficient. ngspice applies no temperature coefficient to the body of the PDK's combined res_xhigh_po card, which every simulation here uses, so the simulated drift over temperature is not silicon's. The PDK's two cards also disagree on the coefficient: -1.47e-3/K on the per-device card and -2.47e-3/K on the combined card at 2000 Ohm/sq. Both temperature nulls were set with the per-device card's coefficients applied by hand (scripts/flag_sizing.py and the `core` bench). With them the rising threshold's slope is within ±0.04 mV/K at the three corners (core bench). A review deck with the coefficient on a copy of the card found V_BO rising by 21 mV from 0 to 85 C at tt, which the static balance that set R1' does not show, so V_BO after trim can come within a few millivolts of its 3.42 V limit at 85 C (signoff/pending, flag_drift).
 
@@ -126,4 +126,4 @@ Resistor temperature coefficient. ngspice applies no temperature coefficient to 
 
 ## Model
 
-model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel` with a `.model dislocmodel disloc` card. A card with no parameters gives the model's defaults, which are the card that the `model` bench fits at tt, so a typical deck needs nothing more. For ss_cold or ff_hot, load the card (model.params) that the bench writes at that corner. Its rising threshold lies within 2.5 mV of the transistors' at the three corners, its falling threshold within 1.7 mV and V_BO within 1.7 mV, and its trimmed threshold within 2.0 mV at 0 and 85 C (`model` bench). Its trim pins draw the pin input's keeper and leakage current, its supply current follows a function of the supply fitted at each corner, and each output edge has a fitted time constant. It has no low-supply hold circuit: it holds both outputs low below 2.0 V, a value inside the macro's range of hold releases.
+model/disloc.va is a continuous Verilog-A view with the macro's pins, compiled by OpenVAF (`make model`). It drops in for `disloc` in a chip-level deck: load build/model/disloc.osdi with `osdi`, and instantiate `ndut vdd vss trim4 trim3 trim2 trim1 trim0 vok bod dislocmodel` with a `.model dislocmodel disloc` card. A card with no parameters gives the model's defaults, which are the card that the `model` bench fits at tt, so a typical deck needs nothing more. For ss_cold or ff_hot, load the card (model.params) that the bench writes at that corner. Its rising threshold lies within 2.5 mV of the transistors' at the three corners, its falling threshold within 1.5 mV and V_BO within 2.0 mV, and its trimmed threshold within 2.0 mV at 0 and 85 C (`model` bench). With no parameters on its card it lies within 5.3 mV of the transistors at tt at codes 10000, 00000 and 01111 (model_defaults). Its trim pins draw the pin input's keeper and leakage current, its supply current follows a function of the supply fitted at each corner, and each output edge has a fitted time constant. It has no low-supply hold circuit: it holds both outputs low below 2.0 V, a value inside the macro's range of hold releases.
