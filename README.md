@@ -58,7 +58,7 @@ Every row but flag_level is met with the core extracted, at tt (3.6 V, 27 C), ss
 The runs behind these figures, each with the page that records it:
 - extracted and model: `signoff run signoff/disloc.toml` in CI's fresh clone of 6126f43 (the README's CI paragraph below)
 - the core alone: `signoff run signoff/disloc_core.toml` in the same run
-- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md, last written for aa73e75 before the flag; the run on d6f38b8 met every row it judged at its corners except vth_rise and hysteresis at ss_cold sample 1, whose threshold run crawled past 30 minutes with 200 us steps (doc/failures.md). The sense's floor was not run through the whole crossings configuration; its power-up, fast power-up and dip cases ran at sf and fs at 0 and 85 C (doc/failures.md)
+- crossings of the ranges, eleven corners: `make crossings`, doc/crossings.md, last written for aa73e75 before the flag; the run on d6f38b8 met every row it judged at its corners except vth_rise and hysteresis at ss_cold sample 1, whose threshold run crawled past 30 minutes with 200 us steps (doc/failures.md). The sense's floor was not run through the whole crossings configuration; its power-up, fast power-up and dip cases ran at sf and fs at 0 and 85 C (doc/failures.md). At sf and 0 C the hysteresis row fails: as simulated the falling threshold comes late, and with either card's resistor coefficient applied by hand a falling supply takes `vok` low only far under it.
 - datasheet curves and a longer mismatch run: `make sweeps`, doc/sweeps.md
 
 The rows from brownout_hold on are the project's own. brownout_hold asks that fast falls to 1.2 V and 1.0 V and a return to 2.5 V leave `vok` low. ripple_edges counts edges of `vok` and `bod` other than one each way on 10 V/s ramps through each level, with no ripple and with 50 mV peak to peak at 1, 10, 30 and 100 kHz. iq_above_falling holds the supply 10, 5 and 2 mV above the falling threshold, and pin_current drives a trim pin high at any supply. flag_level is V_BO falling after the trim of the rising threshold, at 0, 27 and 85 C, and flag_cycle counts wrong states of `bod` over a power cycle with a dip to 1.0 V. fast_powerup_hold and flag_fast_powerup ramp the supply from 0 V in 10 us (and 100 us for `vok`) to 20 mV and 50 mV under the trimmed part's own rising threshold or flag release and hold it there for 1 ms, where `vok` must stay low and `bod` asserted. model_defaults runs the Verilog-A model with no parameters on its card against the transistors at tt. signoff labels the extracted figures "on the schematic", because four of the five blocks have no layout.

@@ -108,7 +108,7 @@ The step is about 0.6 % of the threshold above code 00000 and 0.7 % below it (18
 
 Power-up. `vok` and `bod` are held in lockout from about 0.9 V up on ramps of 10 us, 1 ms and 100 ms (the `powerup` and `cycle` benches). On the 100 ms ramp at tt and at ss and 0 C `vok` follows vdd up to about 0.9 V before the hold engages. On a 10 us ramp the hold lets go at the top of the ramp and `vok` rises 24 to 45 us later, once `g` has settled. A power-up in 10 us or 100 us that stops 20 mV or 50 mV under the trimmed rising threshold leaves `vok` low, and one in 10 us that stops as far under the flag's release leaves `bod` asserted (fast_powerup_hold and flag_fast_powerup). At sf and 0 C, right after a 10 us ramp, `bod` reads only 0.84 V at 1.2 V, above half supply (doc/design_review.rst, F5).
 
-Brown-out. A dip below V_BO asserts `bod` within its response time, and a dip below the falling threshold takes `vok` low as well. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`.
+Brown-out. A dip below V_BO asserts `bod` within its response time, and a dip below the falling threshold takes `vok` low as well. A fast fall to 1.0 V and back to 2.5 V leaves `vok` low, also from a start at 2.95 V (released) or 2.6 V (lockout), because a blocker idles the mirror while the supply is within about a volt of `g`. At sf and 0 C a falling supply can take `vok` low far under the falling threshold, not at it.
 
 Hysteresis over the codes. Both hysteresis loops follow the trim code. At tt the main one runs from about 111 mV at code 10000 to 87 mV at 01111, and the flag's from about 75 mV (10000, 0 C) to 119 mV (01111, 85 C) over the corners (doc/design_review.rst, F2 and F3). The specification's rows hold them at code 00000.
 
