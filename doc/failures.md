@@ -243,7 +243,7 @@ Each entry is a design failure met so far, with its cause and the fix. Figures a
 ## V_BO after trim over its limit on a new set of samples
 
 - Seen in `signoff run signoff/disloc.toml` once the sense's floor was in (core extracted): flag_level read 3.4345 V at ss_cold sample 1 and 3.4205 V at ff_hot and 85 C for the same sample (3.416 V at most at tt), against 3.42 V. No other row moved out of its limits.
-- Cause: ngspice draws the mismatch of each device in netlist order, so the floor's two devices and the clamp's second diode changed every sample's draws. The flag bench at ss_cold gives the same two samples with the floor cut and its devices kept, and V_BO without mismatch is 3.2997 V with and without the floor, so the circuit change moves no V_BO. On the new samples V_BO after trim spreads with a sigma of 37 to 42 mV at the three corners, where the plan's budget took about 28 mV, so the row's ±120 mV is about 3 sigma. Sample 1 has its main sense 2.3 sigma low, which the trim moves into V_BO, and its flag sense 1.7 sigma high, and passes it.
+- Cause: ngspice draws the mismatch of each device in netlist order, so the floor's two devices and the clamp's second diode changed every sample's draws. The flag bench at ss_cold gives the same two samples with the floor cut and its devices kept, and V_BO without mismatch is 3.2997 V with and without the floor, so the circuit change moves no V_BO. On the new samples V_BO after trim spreads with a sigma of 37 to 42 mV at the three corners, where the plan's budget took about 28 mV, so the row's ±120 mV is about 3 sigma. Sample 1 has its main sense 2.3 sigma low, which the trim moves into V_BO, and its flag sense 1.7 sigma high, and goes past the limit.
 - Status: open, listed in signoff/pending. The draws that the row met before were a narrower set of the same spread. A fix lies in the flag sense's matching or in the budget, not in the fast power-up.
 
 ## Model defaults from an earlier ladder
